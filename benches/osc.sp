@@ -1,0 +1,17 @@
+mocwakeclock oscillation at mid code
+.include cells/wakeclock.spice
+.include cells/mocwakeclock.spice
+.param pd0=0 tpd=300n b5=1 b4=0 b3=0 b2=0 b1=0 b0=0
+.include benches/include/harness.sp
+.include benches/include/settled.sp
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(clk) v(ready) v(xdut.sel) v(xdut.cmp) v(xdut.xana.va) v(xdut.xana.vb) v(xdut.xana.vg)
+rusage cputime
+tran 5n 40u 0 50n uic
+rusage cputime
+wrdata osc.txt v(clk) v(xdut.sel) v(ready) v(xdut.cmp) v(xdut.xana.va) v(xdut.xana.vb) v(xdut.xana.vg)
+.endc
+.end

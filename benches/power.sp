@@ -1,0 +1,26 @@
+mocwakeclock active power
+.include cells/wakeclock.spice
+.include cells/mocwakeclock.spice
+.param pd0=0 tpd=300n b5=1 b4=0 b3=0 b2=0 b1=0 b0=0
+.include benches/include/harness.sp
+.include benches/include/settled.sp
+
+.control
+save v(xdut.cmp) i(vsupa) i(vsupd)
+tran 5n 42u
+
+* average over two whole periods after READY
+meas tran tstart when v(xdut.cmp)=0.5 rise=3
+meas tran tstop when v(xdut.cmp)=0.5 rise=5
+meas tran ia avg i(vsupa) from=tstart to=tstop
+meas tran id avg i(vsupd) from=tstart to=tstop
+let vdda = v(vdda)[0]
+let vddd = v(vddd)[0]
+let pa = -ia*vdda*1e6
+let pd = -id*vddd*1e6
+let ptot = pa + pd
+echo "active_uw = $&ptot"
+echo "analog_uw = $&pa"
+echo "logic_uw = $&pd"
+.endc
+.end

@@ -1,0 +1,18 @@
+mocwakeclock wake-up from power-down
+.include cells/wakeclock.spice
+.include cells/mocwakeclock.spice
+* code 31 sets every low trim bit, whose channels start empty after power-down
+.param pd0=1 tpd=2u b5=0 b4=1 b3=1 b2=1 b1=1 b0=1
+.include benches/include/harness.sp
+
+.control
+save v(xdut.cmp) v(pd) v(clk) v(ready) v(xdut.xana.vg)
+tran 5n 150u
+set wr_singlescale
+set wr_vecnames
+wrdata wake.txt v(xdut.cmp) v(pd) v(clk) v(ready) v(xdut.xana.vg)
+meas tran tready when v(ready)=0.5 rise=1
+let ready_us = (tready - 2e-6)*1e6
+echo "ready_us = $&ready_us"
+.endc
+.end

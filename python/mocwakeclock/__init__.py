@@ -1,0 +1,1 @@
+# mocwakeclock measurement package

@@ -1,0 +1,303 @@
+# mocwakeclock waveform measurement
+
+import argparse
+import math
+import os
+import sys
+
+import numpy as np
+
+MIN_SWING = 0.1
+HYSTERESIS = 0.05
+
+
+class MeasureError(Exception):
+    pass
+
+
+class UsageError(MeasureError):
+    pass
+
+
+class Parser(argparse.ArgumentParser):
+    def error(self, message):
+        raise UsageError(message)
+
+
+def bare_name(name):
+    name = name.strip().lower()
+    if name.startswith("v(") and name.endswith(")"):
+        name = name[2:-1].strip()
+    return name
+
+
+class Wave:
+    def __init__(self, path, names, data):
+        self.path = path
+        self.names = names
+        self.data = data
+
+    @property
+    def time(self):
+        return self.data[:, 0]
+
+    def column(self, name):
+        wanted = bare_name(name)
+        matches = [index for index, known in enumerate(self.names) if bare_name(known) == wanted]
+        if not matches:
+            raise MeasureError(f"{self.path}:1: no column {name!r} (columns: {' '.join(self.names)})")
+        if len(matches) > 1:
+            raise MeasureError(f"{self.path}:1: column {name!r} is ambiguous (columns: {' '.join(self.names)})")
+        return self.data[:, matches[0]]
+
+
+def resolve(name):
+    base = os.environ.get("SIGNOFF_DIR")
+    if base and not os.path.isabs(name):
+        return os.path.join(base, name)
+    return name
+
+
+def read_wave(path):
+    try:
+        with open(path, encoding="utf-8", errors="replace") as handle:
+            lines = handle.read().splitlines()
+    except OSError as exc:
+        raise MeasureError(f"{path}: cannot read waveform ({exc.strerror})") from None
+
+    # Split lines, keeping line numbers
+    numbered = [(number, line.split()) for number, line in enumerate(lines, 1) if line.strip()]
+    if not numbered:
+        raise MeasureError(f"{path}:1: empty file, no header")
+
+    # Check header
+    header_line, names = numbered[0]
+    if bare_name(names[0]) != "time":
+        raise MeasureError(
+            f"{path}:{header_line}: header does not start with a time column "
+            f"(write it with wr_singlescale and wr_vecnames set)")
+    if len(numbered) == 1:
+        raise MeasureError(f"{path}:{header_line}: header but no data rows")
+
+    # Parse rows
+    rows = []
+    for number, fields in numbered[1:]:
+        if len(fields) != len(names):
+            raise MeasureError(f"{path}:{number}: {len(fields)} fields, header has {len(names)}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            text = " ".join(fields)
+            raise MeasureError(f"{path}:{number}: row is not numbers: {text[:60]!r}") from None
+        for name, value in zip(names, values):
+            if not math.isfinite(value):
+                raise MeasureError(f"{path}:{number}: {value} in column {name}")
+        rows.append(values)
+    data = np.array(rows, dtype=float)
+
+    # Check time order
+    backward = np.nonzero(np.diff(data[:, 0]) <= 0)[0]
+    if backward.size:
+        index = backward[0] + 1
+        raise MeasureError(
+            f"{path}:{numbered[index + 1][0]}: time not increasing "
+            f"({data[index, 0]:.9g} after {data[index - 1, 0]:.9g})")
+    return Wave(path, names, data)
+
+
+def levels(wave, name, role, threshold=None):
+    values = wave.column(name)
+    low = float(values.min())
+    high = float(values.max())
+    if high - low < MIN_SWING:
+        raise MeasureError(
+            f"{wave.path}: {role} column {name!r} never swings ({low:.4g} to {high:.4g} V)")
+    if threshold is None:
+        threshold = 0.5 * (low + high)
+    band = HYSTERESIS * (high - low)
+    if not low + band < threshold < high - band:
+        raise MeasureError(
+            f"{wave.path}: threshold {threshold:.4g} V lies outside the {role} swing "
+            f"({low:.4g} to {high:.4g} V)")
+    return values, threshold, band
+
+
+def crossings(time, values, threshold, band):
+    # Classify samples against a small hysteresis band so that ringing
+    # near the threshold does not count as an edge. Each edge is then timed
+    # where the signal last crosses the threshold itself.
+    state = np.full(values.shape, -1, dtype=np.int8)
+    state[values > threshold + band] = 1
+    state[values < threshold - band] = 0
+    banded = np.nonzero(state >= 0)[0]
+    settled = state[banded]
+    changes = np.nonzero(np.diff(settled))[0]
+
+    rising = []
+    falling = []
+    for change in changes:
+        start = banded[change]
+        segment = values[start:banded[change + 1] + 1]
+        if settled[change + 1] == 1:
+            index = start + np.nonzero(segment <= threshold)[0][-1]
+            edges = rising
+        else:
+            index = start + np.nonzero(segment >= threshold)[0][-1]
+            edges = falling
+        fraction = (threshold - values[index]) / (values[index + 1] - values[index])
+        edges.append(time[index] + fraction * (time[index + 1] - time[index]))
+    return np.array(rising), np.array(falling)
+
+
+def measure_osc(wave, clock, chop=None, threshold=None, periods=2):
+    time = wave.time
+    values, level, band = levels(wave, clock, "clock", threshold)
+    rising, falling = crossings(time, values, level, band)
+
+    # Collect complete periods
+    complete = []
+    for start, stop in zip(rising[:-1], rising[1:]):
+        inside = falling[(falling > start) & (falling < stop)]
+        if inside.size == 1:
+            complete.append((start, inside[0], stop))
+    if len(complete) < periods:
+        raise MeasureError(
+            f"{wave.path}: truncated waveform, {len(complete)} complete clock periods "
+            f"where {periods} are needed")
+    chosen = np.array(complete[-periods:])
+
+    # Check chop phase
+    if chop is not None:
+        chop_values, chop_level, _ = levels(wave, chop, "chop")
+        for start, fall, stop in chosen:
+            for middle, clock_high in (((start + fall) / 2, True), ((fall + stop) / 2, False)):
+                chop_high = np.interp(middle, time, chop_values) > chop_level
+                if chop_high != clock_high:
+                    raise MeasureError(
+                        f"{wave.path}: chop phase swapped at t = {middle * 1e6:.4f} us "
+                        f"(chop {'high' if chop_high else 'low'} "
+                        f"while the clock is {'high' if clock_high else 'low'})")
+
+    # Reduce periods
+    period = chosen[:, 2] - chosen[:, 0]
+    high = chosen[:, 1] - chosen[:, 0]
+    mean = period.mean()
+    return [
+        ("freq_khz", 1e-3 / mean),
+        ("duty_pct", 100.0 * float(np.mean(high / period))),
+        ("period_us", 1e6 * mean),
+        ("period_spread_pct", 100.0 * (period.max() - period.min()) / mean),
+    ]
+
+
+def measure_wake(wave, clock, enable, tolerance=0.5, settled=3):
+    time = wave.time
+
+    # Find power-down release
+    enable_values, level, band = levels(wave, enable, "enable")
+    enable_rising, enable_falling = crossings(time, enable_values, level, band)
+    if not enable_falling.size:
+        raise MeasureError(f"{wave.path}: enable column {enable!r} never falls, no power-down release")
+    release = enable_falling[0]
+    later = enable_rising[enable_rising > release]
+    end = later[0] if later.size else time[-1]
+
+    # Take periods after release
+    values, level, band = levels(wave, clock, "clock")
+    rising, _ = crossings(time, values, level, band)
+    edges = rising[(rising > release) & (rising <= end)]
+    periods = np.diff(edges)
+    if periods.size < settled + 2:
+        raise MeasureError(
+            f"{wave.path}: truncated waveform, {periods.size} clock periods after "
+            f"release at t = {release * 1e6:.4f} us where {settled + 2} are needed")
+
+    # Find the first period of the settled run
+    final = periods[-settled:].mean()
+    deviation = 100.0 * np.abs(periods / final - 1.0)
+    outside = np.nonzero(deviation > tolerance)[0]
+    first = outside[-1] + 1 if outside.size else 0
+    if first > periods.size - settled:
+        raise MeasureError(
+            f"{wave.path}: period never settles within the record, last period off by "
+            f"{deviation[-1]:.3g}% and worst of the last {settled} by "
+            f"{deviation[-settled:].max():.3g}% (tolerance {tolerance:g}%)")
+    return [
+        ("settle_us", 1e6 * (edges[first] - release)),
+        ("settled_period_us", 1e6 * final),
+    ]
+
+
+def positive_int(text):
+    try:
+        value = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"not an integer: {text!r}") from None
+    if value < 1:
+        raise argparse.ArgumentTypeError(f"must be at least 1: {text!r}")
+    return value
+
+
+def positive_float(text):
+    try:
+        value = float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"not a number: {text!r}") from None
+    if not math.isfinite(value) or value <= 0:
+        raise argparse.ArgumentTypeError(f"must be a positive number: {text!r}")
+    return value
+
+
+def finite_float(text):
+    try:
+        value = float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"not a number: {text!r}") from None
+    if not math.isfinite(value):
+        raise argparse.ArgumentTypeError(f"must be finite: {text!r}")
+    return value
+
+
+def build_parser():
+    parser = Parser(prog="python3 -m mocwakeclock.measure",
+                    description="Measure mocwakeclock waveforms written by ngspice wrdata.")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    osc = commands.add_parser("osc", help="frequency, duty cycle and chop phase")
+    osc.add_argument("file")
+    osc.add_argument("--clock", required=True)
+    osc.add_argument("--chop")
+    osc.add_argument("--threshold", type=finite_float, help="clock threshold in V (default: mid-swing)")
+    osc.add_argument("--periods", type=positive_int, default=2)
+
+    wake = commands.add_parser("wake", help="settling time after power-down release")
+    wake.add_argument("file")
+    wake.add_argument("--clock", required=True)
+    wake.add_argument("--enable", required=True)
+    wake.add_argument("--tolerance", type=positive_float, default=0.5, help="percent")
+    wake.add_argument("--settled", type=positive_int, default=3)
+    return parser
+
+
+def main(argv=None):
+    try:
+        options = build_parser().parse_args(argv)
+        wave = read_wave(resolve(options.file))
+        if options.command == "osc":
+            figures = measure_osc(wave, options.clock, options.chop, options.threshold, options.periods)
+        else:
+            figures = measure_wake(wave, options.clock, options.enable, options.tolerance, options.settled)
+    except UsageError as exc:
+        print(f"error: {exc}", file=sys.stderr)
+        return 2
+    except MeasureError as exc:
+        print(f"error: {exc}", file=sys.stderr)
+        return 1
+
+    for name, value in figures:
+        print(f"{name} = {value:.7g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
