@@ -5,9 +5,16 @@ PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)/python
 export TMPDIR ?= /tmp
 
-.PHONY: all netlist osc test test-python test-rtl signoff ci clean
+.PHONY: all setup netlist osc curve test test-python test-rtl signoff ci clean
 
 all: netlist
+
+# Python packages the measurement and tests import
+setup: build/.setup
+
+build/.setup:
+	$(PYTHON) -m pip install -q --no-cache-dir numpy pytest
+	mkdir -p build && touch $@
 
 # sequencer gate netlist for ngspice
 netlist: build/rtl/sequencer.spice
@@ -17,10 +24,15 @@ build/rtl/sequencer.spice: rtl/sequencer.sv scripts/synth_sequencer.tcl scripts/
 	$(PYTHON) scripts/gates_to_spice.py build/rtl/sequencer_synth.json $@
 
 # whole circuit at tt, printing its frequency
-osc: netlist
+osc: setup netlist
 	signoff sim $(CONFIG) osc --corner tt
 
-test: test-python test-rtl
+# publish the typical f(T) curve from a fresh typical ftemp run
+curve: setup netlist
+	-signoff sim $(CONFIG) ftemp --corner tt --samples 0
+	$(PYTHON) -m mocwakeclock.trim publish build/signoff/mocwakeclock.sim.ftemp/spec/ftemp/tt/command.log
+
+test: setup test-python test-rtl
 
 test-python:
 	$(PYTHON) -m pytest -q tests
@@ -38,7 +50,7 @@ signoff: netlist
 	  signoff run $$config || status=1; \
 	done; exit $$status
 
-ci: netlist test signoff
+ci: setup netlist test signoff
 	@echo "signoff/pending:"; cat signoff/pending
 
 clean:

@@ -8,26 +8,28 @@ mocwakeclock power-down current
 save i(vsupa) i(vsupd)
 
 * both supplies up, PD held high
-tran 10n 20u
+tran 10n 20u 0 20n uic
 meas tran ia avg i(vsupa) from=15u to=20u
 meas tran id avg i(vsupd) from=15u to=20u
 let ia_on = -ia*1e9
 let id_on = -id*1e9
+set ia_on_value = $&ia_on
+set id_on_value = $&id_on
 
 * logic supply absent
-alter vsupd dc=0
-alter @vpds[pwl] = [ 0 0 1 0 ]
-tran 10n 20u
+alterparam vddd_set=0
+reset
+tran 10n 20u 0 20n uic
 meas tran ia0 avg i(vsupa) from=15u to=20u
 let ia_off = -ia0*1e9
 
-let worst = ia_on
-if ia_off > ia_on
+let worst = $ia_on_value
+if ia_off > worst
   let worst = ia_off
 end
 echo "idda_na = $&worst"
-echo "idda_vddd_on_na = $&ia_on"
+echo "idda_vddd_on_na = $ia_on_value"
 echo "idda_vddd_off_na = $&ia_off"
-echo "iddd_na = $&id_on"
+echo "iddd_na = $id_on_value"
 .endc
 .end

@@ -7,11 +7,11 @@ mocwakeclock active power
 
 .control
 save v(xdut.cmp) i(vsupa) i(vsupd)
-tran 5n 42u
+tran 5n 32u 0 20n uic
 
-* average over two whole periods after READY
-meas tran tstart when v(xdut.cmp)=0.5 rise=3
-meas tran tstop when v(xdut.cmp)=0.5 rise=5
+* average over one whole period
+meas tran tstart when v(xdut.cmp)=0.5 rise=2
+meas tran tstop when v(xdut.cmp)=0.5 rise=3
 meas tran ia avg i(vsupa) from=tstart to=tstop
 meas tran id avg i(vsupd) from=tstart to=tstop
 let vdda = v(vdda)[0]

@@ -7,6 +7,7 @@ mocwakeclock supply pushing
 
 .control
 save v(xdut.cmp)
+setplot const
 let freq = vector(3)
 let supply = vector(3)
 let supply[0] = 1.4
@@ -15,13 +16,18 @@ let supply[2] = 1.6
 let index = 0
 while index < 3
   let volts = supply[index]
-  alter vsupa dc=$&volts
-  tran 5n 32u
+  alterparam vdda_set=$&volts
+  reset
+  tran 5n 30u 0 20n uic
   meas tran t1 when v(xdut.cmp)=0.5 rise=2
-  meas tran t2 when v(xdut.cmp)=0.5 rise=4
-  let freq[index] = 2/(t2 - t1)
+  meas tran t2 when v(xdut.cmp)=0.5 rise=3
+  let period = t2 - t1
+  set period_value = $&period
+  setplot const
+  let freq[index] = 1/$period_value
   let index = index + 1
 end
+setplot const
 let fmax = vecmax(freq)
 let fmin = vecmin(freq)
 let shift = 100*(fmax - fmin)/freq[1]

@@ -7,7 +7,7 @@ mocwakeclock wake-up from power-down
 
 .control
 save v(xdut.cmp) v(pd) v(clk) v(ready) v(xdut.xana.vg)
-tran 5n 150u
+tran 5n 120u 0 20n uic
 set wr_singlescale
 set wr_vecnames
 wrdata wake.txt v(xdut.cmp) v(pd) v(clk) v(ready) v(xdut.xana.vg)

@@ -1,5 +1,11 @@
 * whole-circuit harness
 
+* conservative time steps
+* The default truncation tolerance lets steps grow into comparator and logic edges, where
+* Newton then overshoots and the PSP models return NaN. trtol=1 with a 20 ns step limit ran
+* through every corner tried, at about twice the CPU time.
+.options trtol=1
+
 * supplies and references, ramped from zero in 5 ns segments
 * Runs start from zero with uic. A long first step into a ramp or an edge makes
 * Newton overshoot and the kit's PSP models return NaN, and each short segment

@@ -65,7 +65,7 @@ def session(name, runs, stop_us, supplies=None):
         lines.append("alterparam " + " ".join(f"{key}={value}" for key, value in bits.items()))
         lines.append("reset")
         lines.append(f"option temp={temp}")
-        lines.append(f"tran 5n {stop_us}u")
+        lines.append(f"tran 5n {stop_us}u 0 20n uic")
         wave = f"{name}_{index}.txt"
         files.append(wave)
         lines += ["set wr_singlescale", "set wr_vecnames", f"wrdata {wave} v({CLOCK})"]
@@ -95,7 +95,7 @@ def session(name, runs, stop_us, supplies=None):
         path = os.path.join(folder, wave)
         if not os.path.exists(path):
             raise SimulationError(f"run code {code} at {temp} C wrote no waveform ({log})")
-        figures = dict(measure.measure_osc(measure.read_wave(path), CLOCK, periods=2))
+        figures = dict(measure.measure_osc(measure.read_wave(path), CLOCK, periods=1))
         frequencies.append(figures["freq_khz"])
         print(f"{name}: code {code:2d} at {temp:g} C: {figures['freq_khz']:.4f} kHz", flush=True)
     return frequencies

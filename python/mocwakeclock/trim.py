@@ -12,9 +12,12 @@ from .spicerun import SimulationError, session, ROOT
 TARGET_KHZ = 100.0
 TRIM_TEMP = 27.0
 SWEEP_TEMPS = [-20.0, 0.0, 27.0, 55.0, 85.0]
-RANGE_CODES = [0, 7, 8, 15, 16, 31, 32, 47, 48, 63]
+RANGE_CODES = [0, 31, 32, 63]
 CURVE = os.path.join(ROOT, "data", "ftemp_typical.json")
-STOP_US = 32
+STOP_US = 30
+
+# Trim step over f(32): 2 I1 split into 71 units, against 3 I1 + 36 units at code 32
+DESIGN_STEP = (2.0 / 71.0) / (3.0 + 72.0 / 71.0)
 
 
 def error_pct(freq_khz):
@@ -68,13 +71,11 @@ def read_curve():
 
 
 def sweep(name, supplies):
-    code32, code48 = session(f"{name}_estimate", [(32, TRIM_TEMP), (48, TRIM_TEMP)], STOP_US, supplies)
-    code, freq = search(f"{name}_search", (32, code32, 48, code48), supplies)
-    others = [temp for temp in SWEEP_TEMPS if temp != TRIM_TEMP]
-    found = session(f"{name}_sweep", [(code, temp) for temp in others], STOP_US, supplies)
-    freqs = dict(zip(others, found))
-    freqs[TRIM_TEMP] = freq
-    return code, [freqs[temp] for temp in SWEEP_TEMPS]
+    """Trim at 27 C from one run at code 32 and the designed step, then sweep the temperature."""
+    (mid,) = session(f"{name}_mid", [(32, TRIM_TEMP)], STOP_US, supplies)
+    code = estimate(32, mid, 33, mid * (1.0 + DESIGN_STEP))
+    found = session(f"{name}_sweep", [(code, temp) for temp in SWEEP_TEMPS], STOP_US, supplies)
+    return code, found
 
 
 def command_trim(args):

@@ -1,0 +1,100 @@
+Design review
+=============
+
+The plan was reviewed before design work against the specification, and a second
+set of cases was read against the plan afterwards. Every case below was worked
+by hand, and the run named in the last column is the one that shows it. Status
+is that of the schematic netlists in this tree. Figures quoted in other documents
+name their bench and corner.
+
+Review of the plan
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Run and status
+   * - R1
+     - Without the body factor, V_R = 0.2 V puts Vov at 0.38 to 0.45 V or the ratio a near 1, where millivolts of M1 to M3 mismatch remove the operating point.
+     - blocks rows
+     - V_R = 0.12 V. M1 is four 1.6u/10u units in series and M3 three, so a = 4/3.
+     - ``loop`` prints VG, D3 and I1 at every corner. Shown at tt, slow and fast.
+   * - R2
+     - Minimum-width binary bits lose width, so the bit weights and the range are wrong.
+     - blocks trim_accuracy
+     - Every trim bit is a count of one 2u/5u cascode unit splitting the drain current of two M1 stacks (71 units, 4 always to the capacitor, 4 always to DUMP).
+     - ``trim`` measures codes 0, 31, 32 and 63 at every corner. The scan of all 64 codes is not built.
+   * - R3
+     - Gate-switched trim bits share charge with VG on a code change.
+     - degrades trim
+     - Trim gates never move. Drains are steered in ``trimsw`` and the code is taken at a falling CMP edge.
+     - ``tests/seq/sequencer_tb.sv`` checks the code timing. The whole-circuit code-change run is not built.
+   * - R4
+     - A dump node at VDDA makes the shared charge follow the supply.
+     - blocks supply_pushing
+     - DUMP is one NMOS diode fed from eight bias units, near 1 V and not tied to VDDA.
+     - ``push`` at every corner, with wire estimates on DA and DB.
+   * - R5
+     - Unequal P1 and P3 drain voltages move I1 through the loop factor.
+     - blocks supply_pushing
+     - P1 and P3 are cascoded by PMOS with gates on ground, so both drains sit one cascode VSG above ground.
+     - ``push`` at every corner.
+   * - R6
+     - VG slews from ground at wake, and the loop's right-half-plane zero threatens stability at the fast corner.
+     - blocks wakeup
+     - The loop amplifier has its own bias that does not depend on the loop, and D3 is held at ground in power-down and while VG is below threshold.
+     - ``loop`` (phase margin, tt, slow, fast), ``start`` and ``wake`` at every corner.
+   * - R7
+     - A pure power law pinned at 27 C misses the trimmed curve by about 2% at both ends.
+     - blocks both 2% rows
+     - The curve carries a curvature term, is fitted to the trimmed typical run by ``make curve`` and held fresh by the row ``curve_fresh``.
+     - ``ftemp`` prints the deviation against the published curve and against a pure power law.
+   * - R8
+     - With VDDD absent, level shifters settle at random and can leave the analog part on.
+     - degrades margin
+     - Each level shifter has a detector gated by VDDD that forces its power-down level.
+     - ``pd`` with VDDD at 0 at the fast corner, ``lshift`` safe state at every corner.
+   * - R9
+     - Overlapping multiplexer controls short CB to VR2.
+     - degrades pushing
+     - The multiplexer swaps while PRE_B still holds CB. The release follows 16 delay cells and the precharge 24, so VR1 never feeds both capacitors.
+     - ``seqcells`` measures the delay. The charge lost at the swap is not measured.
+   * - R10
+     - About 150 whole-circuit runs at minutes each exceed the CI time.
+     - degrades margin
+     - One ngspice session per trim search and sweep, one period measured where the bench allows.
+     - Whole-circuit runs take 4 to 5 minutes for 40 us, above the one-minute aim. Open.
+   * - R11
+     - Two crossings a period make 0.8 mV of comparator noise into 28 ns of jitter.
+     - stretch row
+     - Comparator noise below 0.57 mV rms.
+     - ``jitter``, an estimate from .noise.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 35 30
+
+   * - Case
+     - Failing case
+     - Fix, or the reason for none
+     - Run and status
+   * - 1
+     - A 3 nA trim bit made as a 1.6 mm channel cannot fill within the wake-up time.
+     - The low bits are counts of short cascode units that split the current of a 40 um stack, so no device is longer than 40 um.
+     - ``wake`` runs at code 31, with every low bit set.
+   * - 2
+     - Supplies rising with PD low leave the sequencer unreset.
+     - The host must hold PD high while the supplies ramp, which is the only reset, and the port table says so.
+     - ``seqcells`` ramps the supplies with PD high and checks READY and CLK.
+   * - 3
+     - No bench measures the required +-20% trim range.
+     - Rows ``trim_range_low``, ``trim_range_high``, ``trim_carry_step`` and ``trim_carry_monotonic``.
+     - ``trim`` at every corner. Carries other than 31 to 32 are not measured.
