@@ -29,7 +29,7 @@ osc: setup netlist
 
 # publish the typical f(T) curve from a fresh typical ftemp run
 curve: setup netlist
-	-signoff sim $(CONFIG) ftemp --corner tt --samples 0
+	MOCWAKECLOCK_SWEEP_ONLY=1 signoff sim $(CONFIG) ftemp --corner tt --samples 0
 	$(PYTHON) -m mocwakeclock.trim publish build/signoff/mocwakeclock.sim.ftemp/spec/ftemp/tt/command.log
 
 test: setup test-python test-rtl

@@ -11,8 +11,8 @@ save i(vsupa) i(vsupd)
 tran 10n 20u 0 20n uic
 meas tran ia avg i(vsupa) from=15u to=20u
 meas tran id avg i(vsupd) from=15u to=20u
-let ia_on = -ia*1e9
-let id_on = -id*1e9
+let ia_on = ia*1e9
+let id_on = id*1e9
 set ia_on_value = $&ia_on
 set id_on_value = $&id_on
 
@@ -21,7 +21,7 @@ alterparam vddd_set=0
 reset
 tran 10n 20u 0 20n uic
 meas tran ia0 avg i(vsupa) from=15u to=20u
-let ia_off = -ia0*1e9
+let ia_off = ia0*1e9
 
 let worst = $ia_on_value
 if ia_off > worst

@@ -6,7 +6,7 @@ mocwakeclock active power
 .include benches/include/settled.sp
 
 .control
-save v(xdut.cmp) i(vsupa) i(vsupd)
+save v(xdut.cmp) v(vdda) v(vddd) i(vsupa) i(vsupd)
 tran 5n 32u 0 20n uic
 
 * average over one whole period
@@ -14,10 +14,10 @@ meas tran tstart when v(xdut.cmp)=0.5 rise=2
 meas tran tstop when v(xdut.cmp)=0.5 rise=3
 meas tran ia avg i(vsupa) from=tstart to=tstop
 meas tran id avg i(vsupd) from=tstart to=tstop
-let vdda = v(vdda)[0]
-let vddd = v(vddd)[0]
-let pa = -ia*vdda*1e6
-let pd = -id*vddd*1e6
+meas tran vdda find v(vdda) at=tstop
+meas tran vddd find v(vddd) at=tstop
+let pa = ia*vdda*1e6
+let pd = id*vddd*1e6
 let ptot = pa + pd
 echo "active_uw = $&ptot"
 echo "analog_uw = $&pa"

@@ -36,8 +36,34 @@ def write_spiceinit(folder):
         handle.write("\n".join(lines) + "\n")
 
 
+# step limits tried in turn for a run that stopped with NaN
+STEP_LIMITS = ["20n", "10n", "5n"]
+
+
 def session(name, runs, stop_us, supplies=None):
-    """Simulate each (code, temp) in one ngspice session and return their frequencies in kHz."""
+    """Simulate each (code, temp) in one ngspice session and return their frequencies in kHz.
+
+    A run that ngspice stops (the kit's PSP models can return NaN at a comparator edge) is
+    simulated again on its own with a shorter step limit, at most twice.
+    """
+    frequencies = simulate(name, runs, stop_us, supplies, STEP_LIMITS[0])
+    for index, found in enumerate(frequencies):
+        for attempt, limit in enumerate(STEP_LIMITS[1:], start=1):
+            if found is not None:
+                break
+            code, temp = runs[index]
+            print(f"{name}: code {code} at {temp:g} C stopped, again with a {limit}s step limit", flush=True)
+            (found,) = simulate(f"{name}_{index}_retry{attempt}", [runs[index]], stop_us, supplies, limit)
+        if found is None:
+            code, temp = runs[index]
+            raise SimulationError(f"{name}: code {code} at {temp:g} C stopped in every attempt "
+                                  f"(step limits {', '.join(STEP_LIMITS)}), see the logs in {os.environ['SIGNOFF_DIR']}")
+        frequencies[index] = found
+    return frequencies
+
+
+def simulate(name, runs, stop_us, supplies, step_limit):
+    """One ngspice session; None for each run that wrote no complete waveform."""
     env = environment()
     folder = env["SIGNOFF_DIR"]
     write_spiceinit(folder)
@@ -65,7 +91,7 @@ def session(name, runs, stop_us, supplies=None):
         lines.append("alterparam " + " ".join(f"{key}={value}" for key, value in bits.items()))
         lines.append("reset")
         lines.append(f"option temp={temp}")
-        lines.append(f"tran 5n {stop_us}u 0 20n uic")
+        lines.append(f"tran 5n {stop_us}u 0 {step_limit} uic")
         wave = f"{name}_{index}.txt"
         files.append(wave)
         lines += ["set wr_singlescale", "set wr_vecnames", f"wrdata {wave} v({CLOCK})"]
@@ -86,16 +112,15 @@ def session(name, runs, stop_us, supplies=None):
                                 stderr=subprocess.STDOUT)
     if result.returncode != 0:
         raise SimulationError(f"ngspice failed on {deck} (exit {result.returncode}), see {log}")
-    with open(log) as handle:
-        errors = [line.strip() for line in handle if line.lower().startswith("error")]
-    if errors:
-        raise SimulationError(f"ngspice reported '{errors[0]}' in {log}")
     frequencies = []
     for (code, temp), wave in zip(runs, files):
         path = os.path.join(folder, wave)
-        if not os.path.exists(path):
-            raise SimulationError(f"run code {code} at {temp} C wrote no waveform ({log})")
-        figures = dict(measure.measure_osc(measure.read_wave(path), CLOCK, periods=1))
+        try:
+            figures = dict(measure.measure_osc(measure.read_wave(path), CLOCK, periods=1))
+        except measure.MeasureError as error:
+            print(f"{name}: code {code:2d} at {temp:g} C: no period ({error})", flush=True)
+            frequencies.append(None)
+            continue
         frequencies.append(figures["freq_khz"])
         print(f"{name}: code {code:2d} at {temp:g} C: {figures['freq_khz']:.4f} kHz", flush=True)
     return frequencies

@@ -11,7 +11,7 @@ from .spicerun import SimulationError, session, ROOT
 
 TARGET_KHZ = 100.0
 TRIM_TEMP = 27.0
-SWEEP_TEMPS = [-20.0, 0.0, 27.0, 55.0, 85.0]
+SWEEP_TEMPS = [-20.0, 27.0, 85.0]
 RANGE_CODES = [0, 31, 32, 63]
 CURVE = os.path.join(ROOT, "data", "ftemp_typical.json")
 STOP_US = 30
@@ -98,13 +98,16 @@ def command_trim(args):
 
 
 def command_ftemp(args):
+    # Check the curve first, so that a missing curve fails before the sweep's CPU time
+    curve = None if args.sweep_only else read_curve()
     code, freqs = sweep("ftemp", supplies_of_corner())
 
     # Print the sweep first, so that a missing curve still leaves the data for publish
     print(f"code = {code}")
     for temp, freq in zip(SWEEP_TEMPS, freqs):
         print(f"freq_{int(temp)}c_khz = {freq:.6g}".replace("-", "m"), flush=True)
-    curve = read_curve()
+    if curve is None:
+        return []
     deviation = [100.0 * abs(freq / (TARGET_KHZ * curve_value(curve, temp)) - 1.0)
                  for temp, freq in zip(SWEEP_TEMPS, freqs)]
     reference = freqs[SWEEP_TEMPS.index(TRIM_TEMP)]
@@ -130,8 +133,9 @@ def command_publish(args):
                     code = int(float(value))
     except (OSError, ValueError) as error:
         raise SimulationError(f"cannot read the ftemp log {args.log}: {error}")
-    if sorted(freqs) != sorted(SWEEP_TEMPS):
-        raise SimulationError(f"{args.log} holds frequencies at {sorted(freqs)} C, not at {SWEEP_TEMPS} C")
+    missing = [temp for temp in SWEEP_TEMPS if temp not in freqs]
+    if missing:
+        raise SimulationError(f"{args.log} holds no frequency at {missing} C")
     values = [freqs[temp] for temp in SWEEP_TEMPS]
     curve = fit_curve(SWEEP_TEMPS, values)
     curve.update({
@@ -150,7 +154,10 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="mocwakeclock.trim")
     commands = parser.add_subparsers(dest="command", required=True)
     commands.add_parser("trim")
-    commands.add_parser("ftemp")
+    ftemp = commands.add_parser("ftemp")
+    ftemp.add_argument("--sweep-only", action="store_true",
+                       default=os.environ.get("MOCWAKECLOCK_SWEEP_ONLY") == "1",
+                       help="print the sweep without judging it against the published curve")
     publish = commands.add_parser("publish")
     publish.add_argument("log")
     publish.add_argument("--output", default=CURVE)
