@@ -17,8 +17,8 @@ set ia_on_value = $&ia_on
 set id_on_value = $&id_on
 
 * logic supply absent
-alterparam vddd_set=0
-reset
+alter @esupd[gain] = 0
+alter @et5s[gain] = 0
 tran 10n 20u 0 20n uic
 meas tran ia0 avg i(vsupa) from=15u to=20u
 let ia_off = ia0*1e9

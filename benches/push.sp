@@ -16,8 +16,7 @@ let supply[2] = 1.6
 let index = 0
 while index < 3
   let volts = supply[index]
-  alterparam vdda_set=$&volts
-  reset
+  alter @esupa[gain] = $&volts
   tran 5n 30u 0 20n uic
   meas tran t1 when v(xdut.cmp)=0.5 rise=2
   meas tran t2 when v(xdut.cmp)=0.5 rise=3

@@ -53,7 +53,7 @@ Review of the plan
      - A pure power law pinned at 27 C misses the trimmed curve by about 2% at both ends.
      - blocks both 2% rows
      - The curve carries a curvature term, is fitted to the trimmed typical run by ``make curve`` and held fresh by the row ``curve_fresh``.
-     - ``ftemp`` prints the deviation against the published curve and against a pure power law.
+     - ``ftemp`` prints the deviation against the published curve and against a pure power law, at -20, 27 and 85 C. Open: the curve is not published yet, because the typical run stopped with NaN at 27 C, so ``ftemp`` fails before its sweep.
    * - R8
      - With VDDD absent, level shifters settle at random and can leave the analog part on.
      - degrades margin
@@ -68,7 +68,7 @@ Review of the plan
      - About 150 whole-circuit runs at minutes each exceed the CI time.
      - degrades margin
      - One ngspice session per trim search and sweep, one period measured where the bench allows.
-     - Whole-circuit runs take 4 to 5 minutes for 40 us, above the one-minute aim. Open.
+     - A 40 us whole-circuit run takes 4 to 5 minutes at tt, slow and fast, above the one-minute aim. Open.
    * - R11
      - Two crossings a period make 0.8 mV of comparator noise into 28 ns of jitter.
      - stretch row

@@ -228,6 +228,11 @@ def measure_wake(wave, clock, enable, tolerance=0.5, settled=3):
     ]
 
 
+def print_figures(figures, digits=7):
+    for name, value in figures:
+        print(f"{name} = {value:.{digits}g}")
+
+
 def positive_int(text):
     try:
         value = int(text)
@@ -294,8 +299,7 @@ def main(argv=None):
         print(f"error: {exc}", file=sys.stderr)
         return 1
 
-    for name, value in figures:
-        print(f"{name} = {value:.7g}")
+    print_figures(figures)
     return 0
 
 

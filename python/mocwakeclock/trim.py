@@ -168,8 +168,7 @@ def main(argv=None):
     except (SimulationError, measure.MeasureError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    for name, value in figures:
-        print(f"{name} = {value:.6g}")
+    measure.print_figures(figures, digits=6)
     return 0
 
 
