@@ -28,7 +28,7 @@ Review of the plan
      - Minimum-width binary bits lose width, so the bit weights and the range are wrong.
      - blocks trim_accuracy
      - Every trim bit is a count of one 2u/5u cascode unit splitting the drain current of two M1 stacks (71 units, 4 always to the capacitor, 4 always to DUMP).
-     - ``trim`` measures codes 0, 31, 32 and 63 at every corner. The scan of all 64 codes is not built.
+     - ``trim`` measures codes 0, 31, 32 and 63 at every corner, but over single early periods that are not settled, so its range rows are open. The scan of all 64 codes is not built.
    * - R3
      - Gate-switched trim bits share charge with VG on a code change.
      - degrades trim
@@ -38,7 +38,7 @@ Review of the plan
      - A dump node at VDDA makes the shared charge follow the supply.
      - blocks supply_pushing
      - DUMP is one NMOS diode fed from eight bias units, near 1 V and not tied to VDDA.
-     - ``push`` at every corner, with wire estimates on DA and DB.
+     - ``push`` at every corner, with wire estimates on DA and DB. Open: 0.12 % at fast, the tt run stopped with NaN.
    * - R5
      - Unequal P1 and P3 drain voltages move I1 through the loop factor.
      - blocks supply_pushing
@@ -68,7 +68,7 @@ Review of the plan
      - About 150 whole-circuit runs at minutes each exceed the CI time.
      - degrades margin
      - One ngspice session per trim search and sweep, one period measured where the bench allows.
-     - A 40 us whole-circuit run takes 4 to 5 minutes at tt, slow and fast, above the one-minute aim. Open.
+     - A 40 us whole-circuit run takes 4 to 5 minutes at tt, slow and fast, above the one-minute aim, and the sign-off took 36 minutes on 8 cores with ftemp stopped before its sweep. Open.
    * - R11
      - Two crossings a period make 0.8 mV of comparator noise into 28 ns of jitter.
      - stretch row
