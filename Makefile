@@ -5,7 +5,7 @@ PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)/python
 export TMPDIR ?= /tmp
 
-.PHONY: all setup netlist osc curve test test-python test-rtl signoff ci clean
+.PHONY: all setup netlist osc curve scan test test-python test-rtl signoff ci clean
 
 all: netlist
 
@@ -32,15 +32,25 @@ curve: setup netlist
 	MOCWAKECLOCK_SWEEP_ONLY=1 signoff sim $(CONFIG) ftemp --corner tt --samples 0
 	$(PYTHON) -m mocwakeclock.trim publish build/signoff/mocwakeclock.sim.ftemp/spec/ftemp/tt/command.log
 
+# all 64 trim codes at tt through the trim bench, outside CI
+scan: setup netlist
+	MOCWAKECLOCK_SCAN=1 signoff sim $(CONFIG) trim --corner tt
+
 test: setup test-python test-rtl
 
 test-python:
 	$(PYTHON) -m pytest -q tests
 
+# The summary lines are checked as well as the exit status, so that a run
+# cut short before its summary fails too.
 test-rtl:
 	mkdir -p build/rtl
 	iverilog -g2012 -o build/rtl/sequencer_tb.vvp rtl/sequencer.sv tests/seq/sequencer_tb.sv
-	vvp -n build/rtl/sequencer_tb.vvp
+	vvp -n build/rtl/sequencer_tb.vvp > build/rtl/sequencer_tb.log; status=$$?; \
+	  cat build/rtl/sequencer_tb.log; \
+	  grep -qx 'reset_unknowns = 0' build/rtl/sequencer_tb.log && \
+	  grep -qx 'failures = 0' build/rtl/sequencer_tb.log && \
+	  grep -Eq '^[1-9][0-9]* passed, 0 failed$$' build/rtl/sequencer_tb.log && test $$status -eq 0
 
 # every configuration in signoff/
 signoff: netlist

@@ -1,9 +1,8 @@
 mocwakeclock oscillation at mid code
 .include cells/wakeclock.spice
 .include cells/mocwakeclock.spice
-.param pd0=0 tpd=300n b5=1 b4=0 b3=0 b2=0 b1=0 b0=0
+.param pd0=1 tpd=200n b5=1 b4=0 b3=0 b2=0 b1=0 b0=0
 .include benches/include/harness.sp
-.include benches/include/settled.sp
 
 .control
 set wr_singlescale

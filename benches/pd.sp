@@ -16,20 +16,40 @@ let id_on = id*1e9
 set ia_on_value = $&ia_on
 set id_on_value = $&id_on
 
+* logic supply at its low end, analog supply at the corner's
+alter @esupd[gain] = 1.08
+alter @ehost[gain] = 1.08
+tran 10n 20u 0 20n uic
+meas tran ia_low avg i(vsupa) from=15u to=20u
+meas tran id_low avg i(vsupd) from=15u to=20u
+let ia_cross = ia_low*1e9
+let id_cross = id_low*1e9
+set ia_cross_value = $&ia_cross
+set id_cross_value = $&id_cross
+
 * logic supply absent
 alter @esupd[gain] = 0
-alter @et5s[gain] = 0
+alter @ehost[gain] = 0
 tran 10n 20u 0 20n uic
 meas tran ia0 avg i(vsupa) from=15u to=20u
+meas tran id0 avg i(vsupd) from=15u to=20u
 let ia_off = ia0*1e9
+let id_off = id0*1e9
 
+* report the worst analog current of the three
 let worst = $ia_on_value
+if $ia_cross_value > worst
+  let worst = $ia_cross_value
+end
 if ia_off > worst
   let worst = ia_off
 end
 echo "idda_na = $&worst"
 echo "idda_vddd_on_na = $ia_on_value"
+echo "idda_vddd_low_na = $ia_cross_value"
 echo "idda_vddd_off_na = $&ia_off"
 echo "iddd_na = $id_on_value"
+echo "iddd_vddd_low_na = $id_cross_value"
+echo "iddd_vddd_off_na = $&id_off"
 .endc
 .end

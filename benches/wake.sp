@@ -14,5 +14,11 @@ wrdata wake.txt v(xdut.cmp) v(pd) v(clk) v(ready) v(xdut.xana.vg)
 meas tran tready when v(ready)=0.5 rise=1
 let ready_us = (tready - 2e-6)*1e6
 echo "ready_us = $&ready_us"
+
+* VG overshoot after release against its final level
+meas tran vg_peak max v(xdut.xana.vg) from=2u to=120u
+meas tran vg_final avg v(xdut.xana.vg) from=110u to=120u
+let vg_peak_pct = 100*(vg_peak/vg_final - 1)
+echo "vg_peak_pct = $&vg_peak_pct"
 .endc
 .end

@@ -1,5 +1,6 @@
 * wake clock analog top
 .subckt wakeclock VDDA VDDD VSS VR VR1 VR2 PRE_A PRE_B DIS_AN DIS_BN SEL PDA T5 T4 T3 T2 T1 T0 CMP
++ SEL_S DIS_AS
 
 * level shifters to VDDA
 XLPD PDA PD PDB VDDD VDDA VSS lshift
@@ -14,6 +15,11 @@ XLT3 T3 TH3 TN3 VDDD VDDA VSS lshift
 XLT2 T2 TH2 TN2 VDDD VDDA VSS lshift
 XLT1 T1 TH1 TN1 VDDD VDDA VSS lshift
 XLT0 T0 TH0 TN0 VDDD VDDA VSS lshift
+
+* switch levels sensed back for the sequencer's ordering
+* Each senses the shifter output that drives the switch gate itself.
+XSSL SELB SEL_S VDDD VSS sense
+XSDA DIS_ANH DIS_AS VDDD VSS sense
 
 * current reference and core
 XREF VR VG D1 D3 D3 BIASP VDDA VSS PD PDB refloop

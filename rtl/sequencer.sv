@@ -4,6 +4,8 @@ module sequencer (
   input  logic       CMP,
   input  logic       PD,
   input  logic [5:0] TRIM_IN,
+  input  logic       SEL_S,
+  input  logic       DIS_AS,
   output logic       PRE_A,
   output logic       PRE_B,
   output logic       DIS_AN,
@@ -15,33 +17,26 @@ module sequencer (
   output logic       READY
 );
 
-  // The release tap must lag SEL by more than the level shifters' skew, and the
-  // precharge tap must lag the release, so that VR1 never feeds both capacitors.
-  // 16 and 24 cells give 7.2 and 10.8 ns at ss, -20 C, 1.08 V.
-  localparam int ReleaseCells   = 16;
-  localparam int PrechargeCells = 24;
+  logic       fall_count;
+  logic       rise_count;
+  logic       ramp_a;
+  logic       started;
+  logic       trim_open;
 
-  logic                  fall_count;
-  logic                  rise_count;
-  logic                  ramp_a;
-  logic                  started;
-  logic [PrechargeCells:0] chain;
-  logic                  ramp_release;
-  logic                  ramp_precharge;
-  logic [5:0]            trim_held;
-  logic                  trim_from_held;
-
-  // Count CMP edges as a two-edge Johnson pair
+  // Count CMP edges as a two-edge Johnson pair. An edge is taken only once
+  // the multiplexer has settled on the ramp that it ends, so that chatter at
+  // the crossing, before the swap reverses the comparator's inputs, is not
+  // counted.
   always_ff @(negedge CMP or posedge PD)
-    if (PD) fall_count <= 1'b0;
-    else    fall_count <= ~rise_count;
+    if (PD)         fall_count <= 1'b0;
+    else if (SEL_S) fall_count <= ~rise_count;
 
   always_ff @(posedge CMP or posedge PD)
-    if (PD) rise_count <= 1'b0;
-    else    rise_count <= fall_count;
+    if (PD)          rise_count <= 1'b0;
+    else if (!SEL_S) rise_count <= fall_count;
 
-  // Decode the ramp. A CMP rise before the first fall copies 0 onto 0, so the
-  // comparator's rise at wake is not counted.
+  // Decode the ramp. The comparator's rise at wake comes while SEL_S is
+  // high, so it is not counted.
   assign ramp_a = ~(fall_count ^ rise_count);
 
   // Hold CA precharged until the powered comparator first reports VA above VR2
@@ -51,38 +46,37 @@ module sequencer (
 
   // Flag the first full period
   always_ff @(posedge CMP or posedge PD)
-    if (PD)           READY <= 1'b0;
-    else if (!ramp_a) READY <= 1'b1;
+    if (PD)                      READY <= 1'b0;
+    else if (!ramp_a && !SEL_S)  READY <= 1'b1;
 
-  // Delay the ramp state for the switches
-  assign chain[0] = ramp_a;
-
-  for (genvar i = 0; i < PrechargeCells; i++) begin : g_delay
-    (* keep *) sg13g2_dlygate4sd3_1 u_cell (.A(chain[i]), .X(chain[i + 1]));
-  end
-
-  assign ramp_release   = chain[ReleaseCells];
-  assign ramp_precharge = chain[PrechargeCells];
-
-  // Swap the multiplexer at once, steer and release at the first tap, precharge
-  // at the last. SEL and CLK take PD directly, so that the two counters leaving
-  // their states at different times on entry to power-down cannot glitch them.
+  // Order the switches from their own shifted gate levels, sensed back on
+  // VDDD: SEL_S is the multiplexer select, DIS_AS the steering of mirror A
+  // onto CA. A capacitor is released and its mirror steered onto it only once
+  // the multiplexer has swapped onto it, and the other capacitor is
+  // precharged only once the multiplexer and mirror A have moved. Each step
+  // waits for the one before it to reach the analog side, so the order holds
+  // whatever the skew of the level shifters. Release and steering of one
+  // capacitor may land a nanosecond apart either way, which costs at most
+  // 0.5 fC of the 2.5 pC that a ramp takes.
+  //
+  // Before READY, CB stays precharged through the first ramp A, because
+  // DIS_AS only rises after the first CMP rise has steered mirror A.
   assign SEL    = ramp_a | PD;
-  assign PRE_A  = PD | ~started | ~(ramp_release | ramp_precharge);
-  assign DIS_AN = PD | ~started | ~ramp_release;
-  assign PRE_B  = PD | (ramp_release & ramp_precharge);
-  assign DIS_BN = PD | ramp_release;
+  assign DIS_AN = PD | ~started | ~SEL_S;
+  assign DIS_BN = PD | ~started | SEL_S;
+  assign PRE_A  = PD | ~started | (~SEL_S & ~DIS_AS);
+  assign PRE_B  = PD | ~started | (SEL_S & (DIS_AS | ~READY));
   assign PDA    = PD;
 
-  // Take the trim code at the end of ramp A
-  always_ff @(negedge CMP or posedge PD)
-    if (PD) trim_held <= '1;
-    else    trim_held <= TRIM_IN;
+  // Take the trim code from the multiplexer swap onto CB until mirror A has
+  // left CA, so that ramp B and every later ramp run on the new code from
+  // their first nanoseconds. The latch follows TRIM_IN in power-down and
+  // closes when PD falls, so the first ramp after wake runs on the code
+  // present at PD release.
+  assign trim_open = PD | (~SEL_S & DIS_AS);
 
-  // Pass TRIM_IN through until the first fall. In power-down trim_held is
-  // all ones.
-  assign trim_from_held = PD | READY | fall_count;
-  assign TRIM           = trim_from_held ? trim_held : TRIM_IN;
+  always_latch
+    if (trim_open) TRIM <= TRIM_IN;
 
   // Gate the clock until READY
   assign CLK = ramp_a & READY & ~PD;

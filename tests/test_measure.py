@@ -138,14 +138,25 @@ def test_osc_threshold_option_moves_crossings_on_slow_ramps(tmp_path, capsys):
     assert figures["freq_khz"] == pytest.approx(100.0, rel=1e-3)
 
 
+@pytest.mark.parametrize("last_three", [(10.0e-6, 10.0005e-6, 10.002e-6), (10.002e-6, 10.0005e-6, 10.0e-6)])
+def test_osc_spread_of_settled_periods_in_both_orders(tmp_path, capsys, last_three):
+    rises = np.cumsum([1e-6, 12e-6, *last_three])
+    path = write_wrdata(tmp_path / "spread.txt", {"clk": clock_from_rises(rises)}, rises[-1] + 2e-6)
+    code, figures, err = run(capsys, "osc", path, "--clock", "clk", "--periods", 3)
+    assert code == 0, err
+    assert figures["settle_spread_pct"] == pytest.approx(0.015, abs=1e-4)
+    assert figures["period_spread_pct"] == pytest.approx(0.02, abs=1e-4)
+    assert figures["period_us"] == pytest.approx(10.00083, rel=1e-6)
+    assert figures["settle_periods"] == 3
+
+
 @pytest.mark.parametrize("last_two", [(9.9e-6, 10.1e-6), (10.1e-6, 9.9e-6)])
-def test_osc_spread_of_unequal_periods_in_both_orders(tmp_path, capsys, last_two):
+def test_osc_unequal_periods_in_both_orders_fail_the_settled_rule(tmp_path, capsys, last_two):
     rises = np.cumsum([1e-6, 12e-6, *last_two])
     path = write_wrdata(tmp_path / "spread.txt", {"clk": clock_from_rises(rises)}, rises[-1] + 2e-6)
-    code, figures, err = run(capsys, "osc", path, "--clock", "clk")
-    assert code == 0, err
-    assert figures["period_spread_pct"] == pytest.approx(2.0, abs=0.01)
-    assert figures["period_us"] == pytest.approx(10.0, rel=1e-4)
+    result = run(capsys, "osc", path, "--clock", "clk")
+    assert_error(*result, "period not settled", "settle_spread_pct = 2 over the last 2 full periods",
+                 "limit 0.02", "last period off by 2%")
 
 
 def test_osc_uses_only_the_last_n_periods(tmp_path, capsys):
@@ -154,17 +165,47 @@ def test_osc_uses_only_the_last_n_periods(tmp_path, capsys):
     code, figures, err = run(capsys, "osc", path, "--clock", "clk")
     assert code == 0, err
     assert figures["freq_khz"] == pytest.approx(100.0, rel=1e-3)
-    code, figures, err = run(capsys, "osc", path, "--clock", "clk", "--periods", 4)
-    assert code == 0, err
-    assert figures["period_us"] == pytest.approx(11.5, rel=1e-3)
-    assert figures["period_spread_pct"] == pytest.approx(400 / 11.5, rel=1e-3)
+    assert figures["settle_spread_pct"] < 1e-6
+    result = run(capsys, "osc", path, "--clock", "clk", "--periods", 4)
+    assert_error(*result, "period not settled", "settle_spread_pct = 17.4 over the last 4 full periods")
 
 
-def test_osc_prints_exactly_four_figures_without_chop(tmp_path, capsys):
+def test_osc_prints_exactly_six_figures_without_chop(tmp_path, capsys):
     code, figures, err = run(capsys, "osc", osc_file(tmp_path), "--clock", "clk")
     assert code == 0, err
-    assert list(figures) == ["freq_khz", "duty_pct", "period_us", "period_spread_pct"]
+    assert list(figures) == ["freq_khz", "duty_pct", "period_us", "period_spread_pct",
+                             "settle_spread_pct", "settle_periods"]
+    assert figures["settle_periods"] == 2
     assert err == ""
+
+
+# Settled proof
+
+@pytest.mark.parametrize("step, passes", [(0.0001, True), (0.0005, False)])
+def test_osc_drift_of_0p01_percent_passes_and_0p05_percent_fails(tmp_path, capsys, step, passes):
+    periods = 10e-6 * (1 + step) ** np.arange(6)
+    rises = np.cumsum([1e-6, *periods])
+    path = write_wrdata(tmp_path / "drift.txt", {"clk": clock_from_rises(rises)}, rises[-1] + 2e-6)
+    result = run(capsys, "osc", path, "--clock", "clk", "--periods", 3)
+    if passes:
+        code, figures, err = result
+        assert code == 0, err
+        assert figures["settle_spread_pct"] == pytest.approx(0.01, abs=2e-4)
+        assert figures["settle_periods"] == 3
+    else:
+        assert_error(*result, "period not settled", "settle_spread_pct = 0.05 over the last 3")
+
+
+def test_osc_missed_edge_that_doubles_a_period_is_caught(tmp_path, capsys):
+    rises = np.cumsum([1e-6, 10e-6, 10e-6, 20e-6])
+    path = write_wrdata(tmp_path / "double.txt", {"clk": clock_from_rises(rises)}, rises[-1] + 2e-6)
+    result = run(capsys, "osc", path, "--clock", "clk")
+    assert_error(*result, "period not settled", "settle_spread_pct = 66.7")
+
+
+def test_osc_single_period_cannot_prove_settling(tmp_path, capsys):
+    result = run(capsys, "osc", osc_file(tmp_path), "--clock", "clk", "--periods", 1)
+    assert_error(*result, "settled proof needs at least 2 full periods, 1 judged")
 
 
 # Chop phase
@@ -298,6 +339,133 @@ def test_wake_without_enable_fall_fails(tmp_path, capsys):
     path = write_wrdata(tmp_path / "nofall.txt", {"cmp": clock, "pd": enable}, 105e-6)
     result = run(capsys, "wake", path, "--clock", "cmp", "--enable", "pd")
     assert_error(*result, "enable column 'pd' never falls")
+
+
+def wake_record(tmp_path, period_at, stop_after, release=5e-6, name="wake.txt"):
+    """Clock whose period is period_at(age after release, index) after release."""
+    rises = [release + 2e-6]
+    while rises[-1] < release + stop_after:
+        rises.append(rises[-1] + period_at(rises[-1] - release, len(rises) - 1))
+    rises = np.array(rises)
+    enable = pulse_train([(1e-6, 1), (release, 0)], high=1.5)
+    stop = min(rises[-1] + 3e-6, release + stop_after)
+    path = write_wrdata(tmp_path / name, {"v(cmp)": clock_from_rises(rises), "v(pd)": enable}, stop)
+    return path, rises[rises < stop]
+
+
+def settle_by_hand(rises, final=10e-6, tolerance=0.5, release=5e-6):
+    periods = np.diff(rises)
+    outside = [index for index, period in enumerate(periods) if abs(period / final - 1) > tolerance / 100]
+    return 1e6 * ((rises[outside[-1] + 1] if outside else rises[0]) - release)
+
+
+@pytest.mark.parametrize("tau", [4e-6, 40e-6])
+def test_wake_settles_early_and_late(tmp_path, capsys, tau):
+    path, rises = wake_record(tmp_path, lambda age, _: 10e-6 * (1 + 0.3 * math.exp(-age / tau)),
+                              stop_after=20 * tau + 100e-6)
+    code, figures, err = run(capsys, "wake", path, "--clock", "cmp", "--enable", "pd")
+    assert code == 0, err
+    assert figures["settle_us"] == pytest.approx(settle_by_hand(rises), abs=0.01)
+    assert abs(figures["settle_us"] - 1e6 * tau * math.log(60)) <= 10.0
+    assert figures["settled_period_us"] == pytest.approx(10.0, rel=1e-5)
+    assert figures["settle_spread_pct"] < 0.02
+    assert figures["settle_periods"] == 3
+
+
+@pytest.mark.parametrize("amplitude", [0.04, -0.04])
+def test_wake_ringing_reports_the_last_exit_from_tolerance(tmp_path, capsys, amplitude):
+    def period_at(age, _):
+        return 10e-6 * (1 + amplitude * math.exp(-age / 30e-6) * math.cos(2 * math.pi * age / 50e-6))
+
+    path, rises = wake_record(tmp_path, period_at, stop_after=400e-6)
+    code, figures, err = run(capsys, "wake", path, "--clock", "cmp", "--enable", "pd")
+    assert code == 0, err
+    expected = settle_by_hand(rises)
+    assert figures["settle_us"] == pytest.approx(expected, abs=0.01)
+
+    # The period passes through tolerance well before it stays there
+    periods = np.diff(rises)
+    first_inside = next(index for index, period in enumerate(periods) if abs(period / 10e-6 - 1) <= 0.005)
+    assert 1e6 * (rises[first_inside] - 5e-6) < expected - 20
+
+
+def test_wake_record_that_drifts_again_at_the_end_fails(tmp_path, capsys):
+    def period_at(age, _):
+        return 10e-6 * (1 + 0.0005 * max(0.0, age - 150e-6) / 10e-6)
+
+    path, _ = wake_record(tmp_path, period_at, stop_after=200e-6)
+    result = run(capsys, "wake", path, "--clock", "cmp", "--enable", "pd")
+    assert_error(*result, "period never settles within the record", "settle_spread_pct = 0.05")
+
+
+@pytest.mark.parametrize("wobble, passes", [(0.00005, True), (0.00025, False)])
+def test_wake_alternating_periods_against_the_settled_rule(tmp_path, capsys, wobble, passes):
+    def period_at(age, index):
+        return 10e-6 * (1 + 0.3 * math.exp(-age / 10e-6) + wobble * (-1) ** index)
+
+    path, _ = wake_record(tmp_path, period_at, stop_after=250e-6)
+    result = run(capsys, "wake", path, "--clock", "cmp", "--enable", "pd")
+    if passes:
+        code, figures, err = result
+        assert code == 0, err
+        assert figures["settle_spread_pct"] == pytest.approx(0.01, abs=5e-4)
+    else:
+        assert_error(*result, "period never settles within the record", "settle_spread_pct = 0.05")
+
+
+# Supply pushing
+
+def push_files(tmp_path, freqs_khz, steps=(0.0, 0.0, 0.0)):
+    paths = []
+    for index, (freq, step) in enumerate(zip(freqs_khz, steps)):
+        periods = 1e-3 / freq * (1 + step) ** np.arange(5)
+        rises = np.cumsum([1e-6, *periods])
+        path = tmp_path / f"push{index}.txt"
+        paths.append(write_wrdata(path, {"v(cmp)": clock_from_rises(rises)}, rises[-1] + 2e-6))
+    return paths
+
+
+@pytest.mark.parametrize("freqs", [(99.8, 100.0, 100.1), (100.1, 100.0, 99.8)])
+def test_push_shift_of_unequal_frequencies_in_both_orders(tmp_path, capsys, freqs):
+    paths = push_files(tmp_path, freqs)
+    code, figures, err = run(capsys, "push", *paths, "--clock", "cmp", "--supplies", 1.4, 1.5, 1.6)
+    assert code == 0, err
+    assert figures["shift_pct"] == pytest.approx(0.3, abs=1e-4)
+    assert figures["freq_1v4_khz"] == pytest.approx(freqs[0], rel=1e-6)
+    assert figures["freq_1v6_khz"] == pytest.approx(freqs[2], rel=1e-6)
+    assert figures["settle_periods"] == 3
+
+
+@pytest.mark.parametrize("steps", [(0.0001, 0.0, 0.00005), (0.00005, 0.0, 0.0001)])
+def test_push_reports_the_worst_settled_spread_in_both_orders(tmp_path, capsys, steps):
+    paths = push_files(tmp_path, (100.0, 100.0, 100.0), steps)
+    code, figures, err = run(capsys, "push", *paths, "--clock", "cmp", "--supplies", 1.4, 1.5, 1.6)
+    assert code == 0, err
+    assert figures["settle_spread_pct"] == pytest.approx(0.01, abs=2e-4)
+
+
+def test_push_unsettled_supply_fails_naming_its_file(tmp_path, capsys):
+    paths = push_files(tmp_path, (100.0, 100.0, 100.0), (0.0, 0.0, 0.001))
+    result = run(capsys, "push", *paths, "--clock", "cmp", "--supplies", 1.4, 1.5, 1.6)
+    assert_error(*result, "push2.txt: period not settled", "settle_spread_pct = 0.1")
+
+
+def test_push_needs_one_waveform_a_supply(tmp_path, capsys):
+    paths = push_files(tmp_path, (100.0, 100.0))
+    result = run(capsys, "push", *paths, "--clock", "cmp", "--supplies", 1.4, 1.5, 1.6)
+    assert_error(*result, "2 waveforms for 3 supplies")
+
+
+def test_push_supplies_must_differ(tmp_path, capsys):
+    paths = push_files(tmp_path, (100.0, 100.0, 100.0))
+    result = run(capsys, "push", *paths, "--clock", "cmp", "--supplies", 1.4, 1.5, 1.5)
+    assert_error(*result, "supplies repeat a value")
+
+
+def test_push_nominal_supply_must_be_swept(tmp_path, capsys):
+    paths = push_files(tmp_path, (100.0, 100.0))
+    result = run(capsys, "push", *paths, "--clock", "cmp", "--supplies", 1.4, 1.6)
+    assert_error(*result, "nominal supply 1.5 V is not among")
 
 
 # Input format

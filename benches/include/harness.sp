@@ -1,10 +1,12 @@
 * whole-circuit harness
 
-* conservative time steps
-* The default truncation tolerance lets steps grow into comparator and logic edges, where
-* Newton then overshoots and the PSP models return NaN. trtol=1 with a 20 ns step limit ran
-* through every corner tried, at about twice the CPU time.
-.options trtol=1
+* truncation error on small nodes
+* With the default chgtol of 1e-14 C the step control ignores the charge of
+* comparator and logic nodes, so a 5 to 20 ns step runs into the comparator's
+* decision and Newton overshoots through the logic behind it. The kit's PSP
+* models then return NaN, from which ngspice does not recover (see
+* doc/failures/whole-circuit-nan.rst).
+.options chgtol=1e-16
 
 * supplies and references, ramped from zero in 5 ns segments
 * Runs start from zero with uic. A long first step into a ramp or an edge makes
@@ -27,30 +29,39 @@ RREF1 VR1S VR1 10k
 EREF2 VR2S 0 RAMP 0 1.15
 RREF2 VR2S VR2 10k
 
+* host logic supply, apart from the IP's VDDD so that the host cells' own
+* leakage is not counted in the IP's logic current
+EHOST HOST 0 RAMP 0 {vddd_set}
+
 * host drive through sg13g2 buffers
 * PD falls at tpd in eight 0.25 ns segments.
 VPDU PDU 0 pwl(0 {pd0} {tpd} {pd0} {tpd+0.25n} {pd0*0.875} {tpd+0.5n} {pd0*0.75} {tpd+0.75n} {pd0*0.625}
 + {tpd+1n} {pd0*0.5} {tpd+1.25n} {pd0*0.375} {tpd+1.5n} {pd0*0.25} {tpd+1.75n} {pd0*0.125} {tpd+2n} 0)
-BPDS PDS 0 v=v(PDU)*v(VDDD)
-XBPD PD PDS VDDD 0 sg13g2_buf_1
-ET5S T5S 0 RAMP 0 {b5*vddd_set}
-ET4S T4S 0 RAMP 0 {b4*vddd_set}
-ET3S T3S 0 RAMP 0 {b3*vddd_set}
-ET2S T2S 0 RAMP 0 {b2*vddd_set}
-ET1S T1S 0 RAMP 0 {b1*vddd_set}
-ET0S T0S 0 RAMP 0 {b0*vddd_set}
-XBT5 T5 T5S VDDD 0 sg13g2_buf_1
-XBT4 T4 T4S VDDD 0 sg13g2_buf_1
-XBT3 T3 T3S VDDD 0 sg13g2_buf_1
-XBT2 T2 T2S VDDD 0 sg13g2_buf_1
-XBT1 T1 T1S VDDD 0 sg13g2_buf_1
-XBT0 T0 T0S VDDD 0 sg13g2_buf_1
+BPDS PDS 0 v=v(PDU)*v(HOST)
+XBPD PD PDS HOST 0 sg13g2_buf_1
+
+* trim code, stepped from b to c at tcode in eight 0.25 ns segments
+.param c5={b5} c4={b4} c3={b3} c2={b2} c1={b1} c0={b0} tcode=1
+VCODE CODE 0 pwl(0 0 {tcode} 0 {tcode+0.25n} 0.125 {tcode+0.5n} 0.25 {tcode+0.75n} 0.375
++ {tcode+1n} 0.5 {tcode+1.25n} 0.625 {tcode+1.5n} 0.75 {tcode+1.75n} 0.875 {tcode+2n} 1)
+BT5S T5S 0 v=v(HOST)*({b5}+({c5}-{b5})*v(CODE))
+BT4S T4S 0 v=v(HOST)*({b4}+({c4}-{b4})*v(CODE))
+BT3S T3S 0 v=v(HOST)*({b3}+({c3}-{b3})*v(CODE))
+BT2S T2S 0 v=v(HOST)*({b2}+({c2}-{b2})*v(CODE))
+BT1S T1S 0 v=v(HOST)*({b1}+({c1}-{b1})*v(CODE))
+BT0S T0S 0 v=v(HOST)*({b0}+({c0}-{b0})*v(CODE))
+XBT5 T5 T5S HOST 0 sg13g2_buf_1
+XBT4 T4 T4S HOST 0 sg13g2_buf_1
+XBT3 T3 T3S HOST 0 sg13g2_buf_1
+XBT2 T2 T2S HOST 0 sg13g2_buf_1
+XBT1 T1 T1S HOST 0 sg13g2_buf_1
+XBT0 T0 T0S HOST 0 sg13g2_buf_1
 
 * device under test
 XDUT VDDA VDDD 0 VR VR1 VR2 PD T5 T4 T3 T2 T1 T0 CLK READY mocwakeclock
 
 * host load on CLK and READY
-XLCLK CLKH CLK VDDD 0 sg13g2_buf_1
+XLCLK CLKH CLK HOST 0 sg13g2_buf_1
 CLCLK CLK 0 20f
-XLRDY RDYH READY VDDD 0 sg13g2_buf_1
+XLRDY RDYH READY HOST 0 sg13g2_buf_1
 CLRDY READY 0 20f

@@ -5,23 +5,49 @@ What failed
 -----------
 
 Whole-circuit runs stopped with ``Timestep too small ... trouble with node
-"vr"`` at random points: in the supply ramp, at 6 us near the first comparator
-edge, or at 27 us. The operating point also failed at every corner, and the
-transient operating point stopped the same way.
+"vr"`` at a comparator edge: in ``osc`` at tt at 6.03 us (the first CMP rise
+after wake) with the default truncation tolerance, and at 8.49 us (the end of
+the first ramp B) with ``trtol=1``. With ``set ngdebug`` ngspice reports NaN
+node voltages at the failing time point, and the node that it names is only
+the first in its matrix.
 
 Cause
 -----
 
-The same PSP behaviour as in ``psp-newton-nan.rst``. A long step into a
-comparator or logic edge makes Newton overshoot and the models return NaN, and
-the node that ngspice names is only the first in its matrix.
+The step before the failure was 6 to 20 ns long, while the comparator output
+and the logic behind it were about to switch. The step control did not see the
+edge coming, because with the default ``chgtol`` of 1e-14 C the truncation
+error of every node holding less charge than that is ignored, and the
+comparator's output nodes and the logic nodes hold a few femtocoulombs. The
+step then spans the comparator's decision, Newton overshoots through the chain
+of gain stages behind it, and the kit's PSP models, which have no voltage
+limiting, return NaN. ngspice retries the step from the last iterate, which
+the OSDI devices read, so every shorter retry starts from NaN and fails too.
+
+The old fix (``trtol=1``, listed below) made steps shorter everywhere and
+passed more often, but it did not address the cause, and it failed again once
+the sequencer's delay chain was removed.
 
 Fix
 ---
 
+``benches/include/harness.sp`` sets ``chgtol=1e-16``, so the charge of the
+comparator and logic nodes enters the truncation-error control and the step
+shrinks as the comparator output starts to move. The default ``trtol`` is kept.
 Every whole-circuit bench starts from zero with ``uic``, with supplies and
-references ramped in 5 ns segments and PD edges in 0.25 ns segments
-(``benches/include/harness.sp``). Time steps are limited to 20 ns and the
-truncation tolerance is set to 1. With these settings the 40 us ``osc`` run
-passed at tt, slow and fast, at 4 to 5 minutes each, about twice the time of
-the default settings, which had failed at two of three tries.
+references ramped in 5 ns segments and PD edges in 0.25 ns segments, because a
+long first step into a source edge fails the same way.
+
+================================  =======================  ================
+Options (osc at tt, 20 us)        Result                   CPU time
+================================  =======================  ================
+default                           NaN at 6.03 us           (stopped)
+``trtol=1``                       NaN at 8.49 us           (stopped)
+``trtol=1 reltol=1e-3``           NaN at 6.03 us           (stopped)
+``chgtol=1e-16``                  ran through              77 s
+``trtol=1 chgtol=1e-15``          ran through              85 s
+``trtol=1 chgtol=1e-16``          ran through              117 s
+================================  =======================  ================
+
+These runs used the sequencer that orders its switches from the sensed switch
+levels, on the schematic netlists.

@@ -9,6 +9,7 @@ import numpy as np
 
 MIN_SWING = 0.1
 HYSTERESIS = 0.05
+SETTLE_LIMIT_PCT = 0.02
 
 
 class MeasureError(Exception):
@@ -149,12 +150,36 @@ def crossings(time, values, threshold, band):
     return np.array(rising), np.array(falling)
 
 
+def successive_spread(periods):
+    """Largest difference between neighbouring periods, in % of the mean period."""
+    return 100.0 * float(np.max(np.abs(np.diff(periods)))) / float(np.mean(periods))
+
+
+def prove_settled(path, periods, limit=SETTLE_LIMIT_PCT, failure="period not settled"):
+    """Figures that show the judged full periods settled; MeasureError where they do not."""
+    if periods.size < 2:
+        raise MeasureError(
+            f"{path}: settled proof needs at least 2 full periods, {periods.size} judged")
+    spread = successive_spread(periods)
+    if not spread <= limit:
+        last = 100.0 * abs(periods[-1] - periods[-2]) / float(np.mean(periods))
+        raise MeasureError(
+            f"{path}: {failure}, settle_spread_pct = {spread:.3g} over the last "
+            f"{periods.size} full periods (limit {limit:g}), last period off by {last:.3g}% "
+            f"from the one before")
+    return [("settle_spread_pct", spread), ("settle_periods", periods.size)]
+
+
+def clock_edges(wave, clock, threshold=None):
+    values, level, band = levels(wave, clock, "clock", threshold)
+    return crossings(wave.time, values, level, band)
+
+
 def measure_osc(wave, clock, chop=None, threshold=None, periods=2):
     time = wave.time
-    values, level, band = levels(wave, clock, "clock", threshold)
-    rising, falling = crossings(time, values, level, band)
+    rising, falling = clock_edges(wave, clock, threshold)
 
-    # Collect complete periods
+    # Take the last full periods, rising edge to rising edge
     complete = []
     for start, stop in zip(rising[:-1], rising[1:]):
         inside = falling[(falling > start) & (falling < stop)]
@@ -178,8 +203,11 @@ def measure_osc(wave, clock, chop=None, threshold=None, periods=2):
                         f"(chop {'high' if chop_high else 'low'} "
                         f"while the clock is {'high' if clock_high else 'low'})")
 
-    # Reduce periods
+    # Prove the judged periods settled
     period = chosen[:, 2] - chosen[:, 0]
+    proof = prove_settled(wave.path, period)
+
+    # Reduce periods
     high = chosen[:, 1] - chosen[:, 0]
     mean = period.mean()
     return [
@@ -187,7 +215,31 @@ def measure_osc(wave, clock, chop=None, threshold=None, periods=2):
         ("duty_pct", 100.0 * float(np.mean(high / period))),
         ("period_us", 1e6 * mean),
         ("period_spread_pct", 100.0 * (period.max() - period.min()) / mean),
-    ]
+    ] + proof
+
+
+def measure_push(waves, supplies, nominal, clock, periods=3):
+    if len(waves) != len(supplies):
+        raise MeasureError(f"{len(waves)} waveforms for {len(supplies)} supplies")
+    if len(set(supplies)) != len(supplies):
+        raise MeasureError(f"supplies repeat a value: {supplies}")
+    if nominal not in supplies:
+        raise MeasureError(f"nominal supply {nominal:g} V is not among {supplies}")
+
+    # Measure each supply on settled periods
+    freqs = {}
+    spreads = []
+    for wave, supply in zip(waves, supplies):
+        figures = dict(measure_osc(wave, clock, periods=periods))
+        freqs[supply] = figures["freq_khz"]
+        spreads.append(figures["settle_spread_pct"])
+
+    # Reduce to the shift over the range
+    values = list(freqs.values())
+    shift = 100.0 * (max(values) - min(values)) / freqs[nominal]
+    figures = [("shift_pct", shift)]
+    figures += [(f"freq_{supply:g}_khz".replace(".", "v"), freq) for supply, freq in freqs.items()]
+    return figures + [("settle_spread_pct", max(spreads)), ("settle_periods", periods)]
 
 
 def measure_wake(wave, clock, enable, tolerance=0.5, settled=3):
@@ -202,18 +254,24 @@ def measure_wake(wave, clock, enable, tolerance=0.5, settled=3):
     later = enable_rising[enable_rising > release]
     end = later[0] if later.size else time[-1]
 
-    # Take periods after release
-    values, level, band = levels(wave, clock, "clock")
-    rising, _ = crossings(time, values, level, band)
+    # Take full periods after release
+    rising, _ = clock_edges(wave, clock)
     edges = rising[(rising > release) & (rising <= end)]
     periods = np.diff(edges)
+
+    # Ask for two periods ahead of the settled tail, so that a record cut
+    # short after start-up reads as truncated rather than as drifting.
     if periods.size < settled + 2:
         raise MeasureError(
             f"{wave.path}: truncated waveform, {periods.size} clock periods after "
             f"release at t = {release * 1e6:.4f} us where {settled + 2} are needed")
 
-    # Find the first period of the settled run
-    final = periods[-settled:].mean()
+    # Prove the end of the record settled
+    tail = periods[-settled:]
+    proof = prove_settled(wave.path, tail, failure="period never settles within the record")
+    final = tail.mean()
+
+    # Find the edge after which every period stays in tolerance
     deviation = 100.0 * np.abs(periods / final - 1.0)
     outside = np.nonzero(deviation > tolerance)[0]
     first = outside[-1] + 1 if outside.size else 0
@@ -225,7 +283,7 @@ def measure_wake(wave, clock, enable, tolerance=0.5, settled=3):
     return [
         ("settle_us", 1e6 * (edges[first] - release)),
         ("settled_period_us", 1e6 * final),
-    ]
+    ] + proof
 
 
 def print_figures(figures, digits=7):
@@ -268,29 +326,41 @@ def build_parser():
                     description="Measure mocwakeclock waveforms written by ngspice wrdata.")
     commands = parser.add_subparsers(dest="command", required=True)
 
-    osc = commands.add_parser("osc", help="frequency, duty cycle and chop phase")
+    osc = commands.add_parser("osc", help="frequency, duty cycle and chop phase on settled periods")
     osc.add_argument("file")
     osc.add_argument("--clock", required=True)
     osc.add_argument("--chop")
     osc.add_argument("--threshold", type=finite_float, help="clock threshold in V (default: mid-swing)")
-    osc.add_argument("--periods", type=positive_int, default=2)
+    osc.add_argument("--periods", type=positive_int, default=2, help="full periods judged, at least 2")
+
+    push = commands.add_parser("push", help="frequency change over the analog supply")
+    push.add_argument("files", nargs="+", help="one waveform a supply, in the order of --supplies")
+    push.add_argument("--clock", required=True)
+    push.add_argument("--supplies", type=positive_float, nargs="+", required=True, help="V")
+    push.add_argument("--nominal", type=positive_float, default=1.5, help="V")
+    push.add_argument("--periods", type=positive_int, default=3, help="full periods judged, at least 2")
 
     wake = commands.add_parser("wake", help="settling time after power-down release")
     wake.add_argument("file")
     wake.add_argument("--clock", required=True)
     wake.add_argument("--enable", required=True)
     wake.add_argument("--tolerance", type=positive_float, default=0.5, help="percent")
-    wake.add_argument("--settled", type=positive_int, default=3)
+    wake.add_argument("--settled", type=positive_int, default=3,
+                      help="full periods at the end of the record that prove it settled")
     return parser
 
 
 def main(argv=None):
     try:
         options = build_parser().parse_args(argv)
-        wave = read_wave(resolve(options.file))
         if options.command == "osc":
+            wave = read_wave(resolve(options.file))
             figures = measure_osc(wave, options.clock, options.chop, options.threshold, options.periods)
+        elif options.command == "push":
+            waves = [read_wave(resolve(name)) for name in options.files]
+            figures = measure_push(waves, options.supplies, options.nominal, options.clock, options.periods)
         else:
+            wave = read_wave(resolve(options.file))
             figures = measure_wake(wave, options.clock, options.enable, options.tolerance, options.settled)
     except UsageError as exc:
         print(f"error: {exc}", file=sys.stderr)

@@ -4,17 +4,22 @@ import argparse
 import json
 import math
 import os
+import re
 import sys
 
+import numpy as np
+
 from . import measure
-from .spicerun import SimulationError, session, ROOT
+from .spicerun import ROOT, Session, SimulationError
 
 TARGET_KHZ = 100.0
 TRIM_TEMP = 27.0
-SWEEP_TEMPS = [-20.0, 27.0, 85.0]
+MID_CODE = 32
 RANGE_CODES = [0, 31, 32, 63]
+SWEEP_TEMPS = [-20.0, 0.0, 27.0, 55.0, 85.0]
 CURVE = os.path.join(ROOT, "data", "ftemp_typical.json")
-STOP_US = 30
+GENERATOR = "python3 -m mocwakeclock.trim publish"
+CONDITION = re.compile(r"^ftemp at corner (\S+), process (\S+), VDDA (\S+) V, VDDD (\S+) V, seed ?(\S*)$")
 
 # Trim step over f(32): 2 I1 split into 71 units, against 3 I1 + 36 units at code 32
 DESIGN_STEP = (2.0 / 71.0) / (3.0 + 72.0 / 71.0)
@@ -24,71 +29,65 @@ def error_pct(freq_khz):
     return 100.0 * abs(freq_khz / TARGET_KHZ - 1.0)
 
 
-def estimate(code_low, freq_low, code_high, freq_high):
-    slope = (freq_high - freq_low) / (code_high - code_low)
-    if slope <= 0:
-        raise SimulationError(f"frequency does not rise with the code ({freq_low:.3f} kHz at "
-                              f"{code_low}, {freq_high:.3f} kHz at {code_high})")
-    return min(63, max(0, round(code_low + (TARGET_KHZ - freq_low) / slope)))
+def clip_code(code):
+    return min(63, max(0, int(round(code))))
 
 
-def search(name, first, supplies=None):
-    """Return (code, kHz) nearest 100 kHz, having tried both neighbours of the estimate."""
-    guess = estimate(*first)
+def estimate_code(known):
+    """Code expected nearest the target, from the frequencies known so far (code: kHz)."""
+    codes = sorted(known)
+    if not codes:
+        raise SimulationError("no frequency known to estimate the trim code from")
+
+    # Extrapolate one point with the designed step
+    if len(codes) == 1:
+        code = codes[0]
+        return clip_code(code + (TARGET_KHZ / known[code] - 1.0) / DESIGN_STEP)
+
+    # Interpolate inside the first bracketing pair, else take the nearest known code
+    for low, high in zip(codes, codes[1:]):
+        below, above = known[low] - TARGET_KHZ, known[high] - TARGET_KHZ
+        if below * above <= 0 and known[low] != known[high]:
+            return clip_code(low + (high - low) * below / (below - above))
+    return min(codes, key=lambda code: (error_pct(known[code]), code))
+
+
+def search(session, label, known):
+    """Try the estimate and both its neighbours; return (best code, estimate, bracketed)."""
+    guess = estimate_code({code: figures["freq_khz"] for code, figures in known.items()})
     codes = [code for code in (guess - 1, guess, guess + 1) if 0 <= code <= 63]
-    found = session(name, [(code, TRIM_TEMP) for code in codes], STOP_US, supplies)
-    best = min(zip(codes, found), key=lambda pair: error_pct(pair[1]))
-    return best
+    missing = [code for code in codes if code not in known]
+    if missing:
+        found = session.run(label, [(code, TRIM_TEMP) for code in missing])
+        known.update(zip(missing, found))
+    freqs = [known[code]["freq_khz"] for code in codes]
+    best = min(codes, key=lambda code: (error_pct(known[code]["freq_khz"]), code))
+    bracketed = min(freqs) <= TARGET_KHZ <= max(freqs)
+    if not bracketed:
+        print(f"{label}: {TARGET_KHZ:g} kHz lies outside the codes tried ({codes[0]} to {codes[-1]}, "
+              f"{min(freqs):.4f} to {max(freqs):.4f} kHz), so a better code may exist", flush=True)
+    return best, guess, bracketed
 
 
-def supplies_of_corner():
-    return (float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VDDD"]))
+def settle_figures(runs):
+    return [("settle_spread_pct", max(figures["settle_spread_pct"] for figures in runs)),
+            ("settle_periods", min(figures["settle_periods"] for figures in runs)),
+            ("runs", len(runs))]
 
 
-# Curve: ln(f / f27) = alpha x + curvature x^2, x = ln(T / 300.15 K)
-def fit_curve(temps, freqs):
-    import numpy as np
-    reference = freqs[temps.index(TRIM_TEMP)]
-    x = np.log((np.array(temps) + 273.15) / 300.15)
-    y = np.log(np.array(freqs) / reference)
-    design = np.column_stack([x, x * x])
-    (alpha, curvature), *_ = np.linalg.lstsq(design, y, rcond=None)
-    return {"alpha": float(alpha), "curvature": float(curvature)}
+def corner_line(bench):
+    names = ["CORNER", "PROCESS", "VDD", "VDDD", "SEED"]
+    values = [os.environ.get(f"SIGNOFF_{name}") or "none" for name in names]
+    return f"{bench} at corner " + "{}, process {}, VDDA {} V, VDDD {} V, seed {}".format(*values)
 
 
-def curve_value(curve, temp):
-    x = math.log((temp + 273.15) / 300.15)
-    return math.exp(curve["alpha"] * x + curve["curvature"] * x * x)
+# Trim range and search
 
-
-def read_curve():
-    try:
-        with open(CURVE) as handle:
-            curve = json.load(handle)
-        return {"alpha": float(curve["alpha"]), "curvature": float(curve["curvature"])}
-    except (OSError, ValueError, KeyError, TypeError) as error:
-        raise SimulationError(f"cannot read the published curve {CURVE}: {error}")
-
-
-def sweep(name, supplies):
-    """Trim at 27 C from one run at code 32 and the designed step, then sweep the temperature."""
-    (mid,) = session(f"{name}_mid", [(32, TRIM_TEMP)], STOP_US, supplies)
-    code = estimate(32, mid, 33, mid * (1.0 + DESIGN_STEP))
-    found = session(f"{name}_sweep", [(code, temp) for temp in SWEEP_TEMPS], STOP_US, supplies)
-    return code, found
-
-
-def command_trim(args):
-    found = session("range", [(code, TRIM_TEMP) for code in RANGE_CODES], STOP_US)
-    freqs = dict(zip(RANGE_CODES, found))
-    mid = freqs[32]
-    steps = [100.0 * (freqs[code + 1] - freqs[code]) / mid
-             for code in RANGE_CODES if code + 1 in freqs]
-    code, freq = search("search", (0, freqs[0], 63, freqs[63]))
+def trim_figures(freqs):
+    """Range and carry figures from the frequencies at RANGE_CODES (code: kHz)."""
+    mid = freqs[MID_CODE]
+    steps = [100.0 * (freqs[code + 1] - freqs[code]) / mid for code in RANGE_CODES if code + 1 in freqs]
     return [
-        ("error_pct", error_pct(freq)),
-        ("code", code),
-        ("freq_khz", freq),
         ("mid_khz", mid),
         ("range_low_pct", 100.0 * (freqs[0] / mid - 1.0)),
         ("range_high_pct", 100.0 * (freqs[63] / mid - 1.0)),
@@ -97,78 +96,236 @@ def command_trim(args):
     ]
 
 
-def command_ftemp(args):
-    # Check the curve first, so that a missing curve fails before the sweep's CPU time
-    curve = None if args.sweep_only else read_curve()
-    code, freqs = sweep("ftemp", supplies_of_corner())
+def command_trim(args, session=None):
+    session = session or Session("trim")
+    print(corner_line("trim"), flush=True)
 
-    # Print the sweep first, so that a missing curve still leaves the data for publish
-    print(f"code = {code}")
-    for temp, freq in zip(SWEEP_TEMPS, freqs):
-        print(f"freq_{int(temp)}c_khz = {freq:.6g}".replace("-", "m"), flush=True)
+    # Measure the range codes
+    found = session.run("trim range", [(code, TRIM_TEMP) for code in RANGE_CODES])
+    known = dict(zip(RANGE_CODES, found))
+    ranges = trim_figures({code: known[code]["freq_khz"] for code in RANGE_CODES})
+
+    # Search around the estimate
+    code, guess, bracketed = search(session, "trim search", known)
+    freq = known[code]["freq_khz"]
+    return [
+        ("error_pct", error_pct(freq)),
+        ("code", code),
+        ("freq_khz", freq),
+        ("estimate", guess),
+        ("bracketed", int(bracketed)),
+    ] + ranges + settle_figures(list(known.values()))
+
+
+# Scan of every code
+
+def scan_figures(freqs):
+    """Steps and range from the frequencies of codes 0 to 63 (code: kHz)."""
+    mid = freqs[MID_CODE]
+    steps = [100.0 * (freqs[code + 1] - freqs[code]) / mid for code in range(63)]
+    largest = max(range(63), key=lambda code: steps[code])
+    smallest = min(range(63), key=lambda code: steps[code])
+    return steps, [
+        ("step_max_pct", steps[largest]),
+        ("step_max_code", largest),
+        ("step_min_pct", steps[smallest]),
+        ("step_min_code", smallest),
+        ("range_low_pct", 100.0 * (freqs[0] / mid - 1.0)),
+        ("range_high_pct", 100.0 * (freqs[63] / mid - 1.0)),
+    ]
+
+
+def command_scan(args, session=None):
+    session = session or Session("scan", workers=os.cpu_count() or 1)
+    print(corner_line("scan"), flush=True)
+    found = session.run("scan", [(code, TRIM_TEMP) for code in range(64)])
+    freqs = {code: figures["freq_khz"] for code, figures in enumerate(found)}
+    steps, figures = scan_figures(freqs)
+
+    # Print the table
+    print("scan: code, kHz, step to the next code in % of f(32)")
+    for code in range(64):
+        step = f"{steps[code]:+.4f}" if code < 63 else ""
+        print(f"scan: {code:2d} {freqs[code]:10.4f} {step}")
+    return figures + settle_figures(found)
+
+
+# Published curve: ln(f / f27) = alpha x + curvature x^2, x = ln(T / 300.15 K)
+
+def curve_x(temp):
+    return math.log((temp + 273.15) / 300.15)
+
+
+def fit_curve(temps, freqs):
+    reference = freqs[temps.index(TRIM_TEMP)]
+    x = np.array([curve_x(temp) for temp in temps])
+    y = np.log(np.array(freqs) / reference)
+    (alpha, curvature), *_ = np.linalg.lstsq(np.column_stack([x, x * x]), y, rcond=None)
+    return {"alpha": float(alpha), "curvature": float(curvature)}
+
+
+def curve_value(curve, temp):
+    x = curve_x(temp)
+    return math.exp(curve["alpha"] * x + curve["curvature"] * x * x)
+
+
+def read_curve(path=None):
+    path = path or CURVE
+    try:
+        with open(path) as handle:
+            curve = json.load(handle)
+        values = {"alpha": float(curve["alpha"]), "curvature": float(curve["curvature"])}
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise SimulationError(f"cannot read the published curve {path}: {error}") from None
+    if not all(math.isfinite(value) for value in values.values()):
+        raise SimulationError(f"published curve {path} holds a value that is not finite: {values}")
+    return values
+
+
+def ftemp_figures(temps, freqs, curve):
+    """Departures of a trimmed sweep from the published curve, a power law and a fresh fit."""
+    reference = freqs[temps.index(TRIM_TEMP)]
+    departures = [100.0 * abs(freq / (TARGET_KHZ * curve_value(curve, temp)) - 1.0)
+                  for temp, freq in zip(temps, freqs)]
+
+    # Fit a power law pinned at the 27 C frequency
+    x = np.array([curve_x(temp) for temp in temps])
+    y = np.log(np.array(freqs) / reference)
+    alpha = float(np.dot(x, y) / np.dot(x, x))
+    power_law = [100.0 * abs(freq / (reference * math.exp(alpha * curve_x(temp))) - 1.0)
+                 for temp, freq in zip(temps, freqs)]
+
+    # Compare a fresh fit with the published curve
+    fresh = fit_curve(temps, freqs)
+    drift = [100.0 * abs(curve_value(fresh, temp) / curve_value(curve, temp) - 1.0) for temp in temps]
+
+    figures = [("deviation_pct", max(departures))]
+    figures += [(temp_name("deviation", temp, "pct"), value) for temp, value in zip(temps, departures)]
+    return figures + [
+        ("powerlaw_deviation_pct", max(power_law)),
+        ("powerlaw_alpha", alpha),
+        ("curve_drift_pct", max(drift)),
+    ]
+
+
+def temp_name(prefix, temp, unit):
+    return f"{prefix}_{temp:g}c_{unit}".replace("-", "m")
+
+
+def command_ftemp(args, session=None):
+    # Read the curve before spending CPU time on the sweep
+    curve = None if args.sweep_only else read_curve()
+    session = session or Session("ftemp")
+    print(corner_line("ftemp"), flush=True)
+
+    # Trim at 27 C at the corner's own supplies
+    known = dict(zip([MID_CODE], session.run("ftemp mid", [(MID_CODE, TRIM_TEMP)])))
+    code, guess, bracketed = search(session, "ftemp search", known)
+
+    # Sweep the temperature at that code
+    others = [temp for temp in SWEEP_TEMPS if temp != TRIM_TEMP]
+    found = dict(zip(others, session.run("ftemp sweep", [(code, temp) for temp in others])))
+    found[TRIM_TEMP] = known[code]
+    freqs = [found[temp]["freq_khz"] for temp in SWEEP_TEMPS]
+
+    # Print the sweep first, so that publish can read it
+    figures = [("code", code), ("estimate", guess), ("bracketed", int(bracketed)),
+               ("trim_error_pct", error_pct(found[TRIM_TEMP]["freq_khz"]))]
+    figures += [(temp_name("freq", temp, "khz"), freq) for temp, freq in zip(SWEEP_TEMPS, freqs)]
+    figures += settle_figures(list(known.values()) + [found[temp] for temp in others])
+    measure.print_figures(figures, digits=7)
     if curve is None:
         return []
-    deviation = [100.0 * abs(freq / (TARGET_KHZ * curve_value(curve, temp)) - 1.0)
-                 for temp, freq in zip(SWEEP_TEMPS, freqs)]
-    reference = freqs[SWEEP_TEMPS.index(TRIM_TEMP)]
-    alpha = math.log(freqs[-1] / freqs[0]) / math.log((SWEEP_TEMPS[-1] + 273.15) / (SWEEP_TEMPS[0] + 273.15))
-    power_law = [100.0 * abs(freq / (reference * ((temp + 273.15) / 300.15) ** alpha) - 1.0)
-                 for temp, freq in zip(SWEEP_TEMPS, freqs)]
-    fresh = fit_curve(SWEEP_TEMPS, freqs)
-    staleness = max(100.0 * abs(curve_value(fresh, temp) / curve_value(curve, temp) - 1.0)
-                    for temp in SWEEP_TEMPS)
-    return [("deviation_pct", max(deviation)), ("powerlaw_deviation_pct", max(power_law)),
-            ("curve_drift_pct", staleness)]
+    return ftemp_figures(SWEEP_TEMPS, freqs, curve)
+
+
+# Publish the curve from a typical ftemp log
+
+def read_sweep(path):
+    freqs = {}
+    code = condition = None
+    try:
+        with open(path) as handle:
+            for line in handle:
+                line = line.strip()
+                match = CONDITION.match(line)
+                if match:
+                    condition = match.groups()
+                name, _, value = line.partition(" = ")
+                if name == "code":
+                    code = int(float(value))
+                for temp in SWEEP_TEMPS:
+                    if name == temp_name("freq", temp, "khz"):
+                        freqs[temp] = float(value)
+    except (OSError, ValueError) as error:
+        raise SimulationError(f"cannot read the ftemp log {path}: {error}") from None
+    if condition is None:
+        raise SimulationError(f"{path} has no line naming the corner of the ftemp run")
+    missing = [f"{temp:g}" for temp in SWEEP_TEMPS if temp not in freqs]
+    if missing or code is None:
+        raise SimulationError(f"{path} holds no trim code or no frequency at {', '.join(missing)} C")
+    return condition, code, [freqs[temp] for temp in SWEEP_TEMPS]
 
 
 def command_publish(args):
-    freqs = {}
-    try:
-        with open(args.log) as handle:
-            for line in handle:
-                name, _, value = line.partition(" = ")
-                if name.startswith("freq_") and name.endswith("c_khz"):
-                    freqs[float(name[5:-5].replace("m", "-"))] = float(value)
-                if name == "code":
-                    code = int(float(value))
-    except (OSError, ValueError) as error:
-        raise SimulationError(f"cannot read the ftemp log {args.log}: {error}")
-    missing = [temp for temp in SWEEP_TEMPS if temp not in freqs]
-    if missing:
-        raise SimulationError(f"{args.log} holds no frequency at {missing} C")
-    values = [freqs[temp] for temp in SWEEP_TEMPS]
-    curve = fit_curve(SWEEP_TEMPS, values)
-    curve.update({
-        "generator": "make curve (python3 -m mocwakeclock.trim publish on the ftemp run at tt, schematic)",
+    condition, code, freqs = read_sweep(args.log)
+    corner, process, vdda, vddd, seed = condition
+    if corner != "tt" or process != "tt":
+        raise SimulationError(f"{args.log} is an ftemp run at corner {corner}, process {process}; "
+                              f"the published curve is fitted at tt only")
+    curve = fit_curve(SWEEP_TEMPS, freqs)
+    record = {
+        "law": "ln(f/f27) = alpha x + curvature x^2, x = ln(T/300.15 K)",
+        "alpha": curve["alpha"],
+        "curvature": curve["curvature"],
+        "generator": GENERATOR,
+        "run": f"bench ftemp, corner {corner}, VDDA {vdda} V, VDDD {vddd} V, seed {seed or 'none'}, "
+               f"netlist: schematic",
+        "log": os.path.relpath(os.path.abspath(args.log), ROOT),
         "code": code,
         "temps_c": SWEEP_TEMPS,
-        "freq_khz": [round(value, 4) for value in values],
-    })
+        "freq_khz": [round(value, 5) for value in freqs],
+    }
+    os.makedirs(os.path.dirname(os.path.abspath(args.output)), exist_ok=True)
     with open(args.output, "w") as handle:
-        json.dump(curve, handle, indent=2)
+        json.dump(record, handle, indent=2)
         handle.write("\n")
+    print(f"publish: wrote {args.output}")
     return [("alpha", curve["alpha"]), ("curvature", curve["curvature"])]
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="mocwakeclock.trim")
+def build_parser():
+    parser = argparse.ArgumentParser(prog="python3 -m mocwakeclock.trim")
     commands = parser.add_subparsers(dest="command", required=True)
-    commands.add_parser("trim")
-    ftemp = commands.add_parser("ftemp")
+    commands.add_parser("trim", help="range codes and the trim search at 27 C")
+    commands.add_parser("scan", help="all 64 codes at 27 C, outside CI")
+    ftemp = commands.add_parser("ftemp", help="trim at 27 C, then five temperatures")
     ftemp.add_argument("--sweep-only", action="store_true",
                        default=os.environ.get("MOCWAKECLOCK_SWEEP_ONLY") == "1",
                        help="print the sweep without judging it against the published curve")
-    publish = commands.add_parser("publish")
+    publish = commands.add_parser("publish", help="fit the typical curve from an ftemp log at tt")
     publish.add_argument("log")
     publish.add_argument("--output", default=CURVE)
-    args = parser.parse_args(argv)
-    action = {"trim": command_trim, "ftemp": command_ftemp, "publish": command_publish}[args.command]
+    return parser
+
+
+def main(argv=None):
+    args = build_parser().parse_args(argv)
+    command = args.command
+
+    # Let make scan reach the scan through the trim bench
+    if command == "trim" and os.environ.get("MOCWAKECLOCK_SCAN") == "1":
+        print("trim: MOCWAKECLOCK_SCAN=1, scanning all 64 codes in place of the trim search", flush=True)
+        command = "scan"
+
+    action = {"trim": command_trim, "scan": command_scan, "ftemp": command_ftemp,
+              "publish": command_publish}[command]
     try:
         figures = action(args)
     except (SimulationError, measure.MeasureError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    measure.print_figures(figures, digits=6)
+    measure.print_figures(figures, digits=7)
     return 0
 
 
