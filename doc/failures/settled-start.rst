@@ -21,6 +21,11 @@ first full period after that, before VG has settled.
 Fix
 ---
 
-Not done yet. The command benches need a longer run, measuring a period after
-about 25 us, or a start in which the level shifters release VG only once
-VDDD is up. ``osc`` measures its period after READY and is not affected.
+Every whole-circuit run now starts as the part does at wake-up: the supplies
+ramp with PD held high, PD falls at 200 ns, and the run goes on until the loop
+has settled. No bench judges a period unless the period before it agrees
+within 0.02%, and the measurement prints that spread (``settle_spread_pct``)
+beside every frequency it reports. A record that cannot show it fails its
+bench. The command benches run 80 us for each code and temperature, and
+``push`` 60 us at each supply. The ``.ic`` on VG was removed, because the
+supply ramp undid it.
