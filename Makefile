@@ -28,9 +28,11 @@ osc: setup netlist
 	signoff sim $(CONFIG) osc --corner tt
 
 # publish the typical f(T) curve from a fresh typical ftemp run
+# The sweep-only run leaves the curve's rows unmeasured, so its verdict is not
+# used. publish fails on a log without the five temperatures.
 curve: setup netlist
-	MOCWAKECLOCK_SWEEP_ONLY=1 signoff sim $(CONFIG) ftemp --corner tt --samples 0
-	$(PYTHON) -m mocwakeclock.trim publish build/signoff/mocwakeclock.sim.ftemp/spec/ftemp/tt/command.log
+	MOCWAKECLOCK_SWEEP_ONLY=1 signoff sim $(CONFIG) ftemp --corner tt --samples 0; \
+	  $(PYTHON) -m mocwakeclock.trim publish build/signoff/mocwakeclock.sim.ftemp/spec/ftemp/tt/command.log
 
 # all 64 trim codes at tt through the trim bench, outside CI
 scan: setup netlist

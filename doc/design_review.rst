@@ -98,3 +98,71 @@ Second review
      - No bench measures the required +-20% trim range.
      - Rows ``trim_range_low``, ``trim_range_high``, ``trim_carry_step`` and ``trim_carry_monotonic``.
      - ``trim`` at every corner. Carries other than 31 to 32 are not measured.
+
+Review of the first landing
+---------------------------
+
+The landed circuit and benches were read against the specification and the
+plan, and the whole circuit was simulated at tt, slow and fast. Each finding
+below has its failing case, and the last column gives the run that covers it
+and its status in this tree.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Run and status
+   * - L1
+     - M1's drain is P1's diode node, so it follows VDDA, and I_A moves -0.56% over 1.4 to 1.6 V at tt.
+     - blocks supply_pushing
+     - M1, MA and MB are cascoded, with drains held at one potential that does not follow VDDA.
+     - L1_STATUS
+   * - L2
+     - The op-amp load and P1:P3 give 4.4 mV and 1.6 mV sigma of offset, so two sigma moves I_A by 21% and 13%.
+     - blocks trimmed_tempco_mismatch
+     - Op-amp, P1:P3 and M1:M3 sized from the kit's mismatch coefficients for at most 4% sigma of I_A.
+     - L2_STATUS
+   * - L3
+     - trim, push and ftemp measured periods of the start-up transient.
+     - blocks four rows
+     - Every judged period is shown settled: the period before it agrees within 0.02%, and the bench prints that spread (``settle_spread_pct``). A record that cannot show it fails. Runs start as the part wakes, with PD high while the supplies ramp.
+     - ``osc``, ``trim``, ``ftemp``, ``push``, ``wake`` and ``codestep`` print the spread beside each figure. Fixed.
+   * - L4
+     - A whole-circuit run took 338 s for 42 us at tt, with about 1,200 steps at every switching event from the 24-cell delay chain.
+     - blocks the mismatch row in CI
+     - The sequencer orders its switches from the multiplexer and steering levels sensed back after the level shifters, with no delay chain, and holds the trim code in latches (31 cells instead of 67).
+     - L4_STATUS
+   * - L5
+     - ftemp judged three temperatures only, with the curve pinned at two of them, and never tried the trim code's neighbours.
+     - blocks both 2% rows
+     - ftemp trims by the same neighbour search as trim, then judges -20, 0, 27, 55 and 85 C. The published curve is fitted to the five typical temperatures.
+     - L5_STATUS
+   * - L6
+     - VG is pulled to ground in power-down and overshoots 27 to 30% at wake.
+     - degrades wakeup
+     - VG preset near its operating level at wake.
+     - L6_STATUS
+   * - L7
+     - The wake-up measurement took its settled period from an unproven record end and reported the start of the first in-tolerance period.
+     - blocks wakeup
+     - The settled period comes from a record end shown settled, the time reported is the one after which every period stays within 0.5%, and a record that ends while drifting fails. Tests cover records that settle early, late and never.
+     - ``tests/test_measure.py`` and ``wake`` at every corner. Fixed.
+   * - L8
+     - The sequencer's 67 cells leaked 672 nA from VDDD in power-down at ff, 85 C.
+     - degrades the power-down figure
+     - 31 cells, no delay chain. The host's own buffers in the benches are on a supply of their own, so they are not counted.
+     - L8_STATUS
+   * - L9
+     - A cascode biased from DUMP leaves M1 an 87 mV window at ss, -20 C, 1.4 V and moves 180 mV with the code.
+     - blocks supply_pushing at slow
+     - Cascode gates from a replica branch fed by a copy of I1, and P1:P3 widened.
+     - L9_STATUS
+   * - L10
+     - An op-amp sized for 0.3 mV sigma loads D3 and the mirror node and takes the phase margin to 15 to 30 degrees.
+     - would break loop_stability
+     - Op-amp at most 1.0 mV sigma with at most 0.3 mV from the load, loop recompensated.
+     - L10_STATUS

@@ -117,7 +117,7 @@ def test_runs_measure_settled_frequencies_in_order(signoff_env, capsys):
     session = spicerun.Session("range", stop_us=60, workers=2)
     found = session.run("range", [(31, 27.0), (32, 27.0), (33, 85.0)])
     assert [round(figures["freq_khz"], 3) for figures in found] == [99.0, 100.0, 100.798]
-    assert all(figures["settle_periods"] == 3 for figures in found)
+    assert all(figures["settle_periods"] == spicerun.SETTLED_PERIODS for figures in found)
     assert all(figures["settle_spread_pct"] < 1e-4 for figures in found)
     assert found[0]["cpu_s"] == 1.5
     out = capsys.readouterr().out
@@ -173,8 +173,13 @@ def test_stopped_run_fails_once_with_its_log(signoff_env, monkeypatch, mode, fra
 def test_unsettled_run_fails_with_its_figures(signoff_env, monkeypatch):
     monkeypatch.setenv("FAKE_MODE", "drift")
     monkeypatch.setenv("FAKE_CODE", "32")
-    with pytest.raises(spicerun.SimulationError, match=r"period not settled, settle_spread_pct = 0\.0997 over the last 3"):
+    with pytest.raises(spicerun.SimulationError, match=r"period not settled, settle_spread_pct = 0\.0997 over the last 2"):
         spicerun.Session("drift", stop_us=60).run("drift", [(32, 27.0)])
+
+
+@pytest.mark.parametrize("code, temp, length", [(32, 27.0, 60.7), (0, 85.0, 81.3), (63, -20.0, 49.6)])
+def test_run_length_follows_the_period_estimate(code, temp, length):
+    assert spicerun.run_length_us(code, temp) == pytest.approx(length, abs=0.15)
 
 
 def test_wrong_analysis_temperature_fails(signoff_env, monkeypatch):

@@ -14,11 +14,20 @@ OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 CLOCK = "xdut.cmp"
 CHOP = "xdut.sel"
 
-# Every command-bench simulation runs this long. The settled proof at its end
-# decides whether that was long enough, and a run that cannot show it fails.
-STOP_US = 80.0
+# Each run lasts the loop's settling time plus the judged periods and a little
+# more, with the period estimated from the code and temperature. The settled
+# proof at its end decides whether that was long enough, and a run that cannot
+# show it fails.
+SETTLE_US = 30.0
+NOMINAL_PERIOD_US = 9.6
+STEP_PER_CODE = 0.0069
 STEP_LIMIT = "20n"
-SETTLED_PERIODS = 3
+SETTLED_PERIODS = 2
+
+
+def run_length_us(code, temp, periods=SETTLED_PERIODS):
+    period = NOMINAL_PERIOD_US * ((temp + 273.15) / 300.15) ** 1.5 / (1.0 + STEP_PER_CODE * (code - 32))
+    return round(SETTLE_US + (periods + 1.2) * period, 1)
 
 # Start the circuit as benches/osc.sp does: PD held high while the supplies ramp
 START = "pd0=1 tpd=200n"
@@ -108,7 +117,7 @@ def deck_text(title, env, code, temp, stop_us, wave):
 class Session:
     """One bench's ngspice runs, each of one code at one temperature."""
 
-    def __init__(self, name, stop_us=STOP_US, workers=WORKERS, periods=SETTLED_PERIODS):
+    def __init__(self, name, stop_us=None, workers=WORKERS, periods=SETTLED_PERIODS):
         self.name = name
         self.stop_us = stop_us
         self.periods = periods
@@ -127,7 +136,9 @@ class Session:
             for _ in points:
                 names.append(f"{self.name}_{self.count}")
                 self.count += 1
-        print(f"{label}: {len(points)} runs of {self.stop_us:g} us, {self.workers} at a time", flush=True)
+        lengths = sorted({self.length_us(code, temp) for code, temp in points})
+        span = f"{lengths[0]:g}" if len(lengths) == 1 else f"{lengths[0]:g} to {lengths[-1]:g}"
+        print(f"{label}: {len(points)} runs of {span} us, {self.workers} at a time", flush=True)
 
         # Start runs, and stop the others at the first failure
         with ThreadPoolExecutor(self.workers) as pool:
@@ -145,6 +156,9 @@ class Session:
             real = [error for error in failures if not isinstance(error, Stopped)]
             raise (real or failures)[0]
         return [job.result() for job in jobs]
+
+    def length_us(self, code, temp):
+        return self.stop_us or run_length_us(code, temp, self.periods)
 
     def stop(self):
         self.stopping.set()
@@ -171,7 +185,8 @@ class Session:
         wave = f"{name}.txt"
         deck = os.path.join(folder, f"{name}.sp")
         with open(deck, "w") as handle:
-            handle.write(deck_text(name, self.env, code, temp, self.stop_us, wave))
+            stop_us = self.length_us(code, temp)
+            handle.write(deck_text(name, self.env, code, temp, stop_us, wave))
         path = os.path.join(folder, wave)
         if os.path.exists(path):
             os.remove(path)
@@ -204,8 +219,8 @@ class Session:
         except measure.MeasureError as error:
             raise SimulationError(f"{what}: {error}, last lines of {log}:\n{log_tail(log)}") from None
         end_us = 1e6 * record.time[-1]
-        if end_us < 0.999 * self.stop_us:
-            raise SimulationError(f"{what}: {path} ends at {end_us:.3f} us of {self.stop_us:g} us, "
+        if end_us < 0.999 * stop_us:
+            raise SimulationError(f"{what}: {path} ends at {end_us:.3f} us of {stop_us:g} us, "
                                   f"last lines of {log}:\n{log_tail(log)}")
 
         # Measure settled periods

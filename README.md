@@ -11,6 +11,7 @@ VR1 ──► rampsw (precharge, steering, DUMP clamp), trimsw ◄┘           
 VR2 ─────────────────────────────────────────► chopmux ──► comparator ──► CMP
 PD, TRIM[5:0] ──► sequencer (sg13g2 cells, VDDD) ◄──────────────────────────┘ ──► CLK, READY
                       └──► lshift x 12 (1.2 V to 1.5 V) ──► rampsw, trimsw, chopmux, refloop, comparator
+                      ◄── sense x 2 (SEL and steering levels back on VDDD)
 ```
 
 ## Results
@@ -61,7 +62,7 @@ At tt the whole circuit runs at 104.01 kHz at code 32 with 49.93 % duty (bench `
 | VR1 | input | 1.35 V | precharge level V_r1 |
 | VR2 | input | 1.15 V | comparator threshold V_r2 |
 | PD | input | VDDD | power-down, active high. It is the only reset, so you must hold it high while the supplies ramp |
-| TRIM[5:0] | input | VDDD | trim code, frequency rises with the code, taken at the end of each ramp A |
+| TRIM[5:0] | input | VDDD | trim code, frequency rises with the code. It is followed in power-down, held from PD release, and taken again a few nanoseconds after the end of each ramp A |
 | CLK | output | VDDD | clock, held low until READY |
 | READY | output | VDDD | high from the end of the first full period after PD falls |
 
