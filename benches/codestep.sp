@@ -11,7 +11,7 @@ mocwakeclock trim code stepped mid-run
 set wr_singlescale
 set wr_vecnames
 save v(xdut.cmp) v(xdut.xana.vg) v(code)
-tran 5n 100u 0 20n uic
+tran 5n 104u 0 20n uic
 wrdata codestep.txt v(xdut.cmp) v(xdut.xana.vg) v(code)
 .endc
 .end

@@ -9,7 +9,7 @@ set wr_singlescale
 set wr_vecnames
 save v(clk) v(ready) v(xdut.sel) v(xdut.cmp) v(xdut.xana.va) v(xdut.xana.vb) v(xdut.xana.vg)
 rusage cputime
-tran 5n 42u 0 20n uic
+tran 5n 60u 0 20n uic
 rusage cputime
 wrdata osc.txt v(clk) v(xdut.sel) v(ready) v(xdut.cmp) v(xdut.xana.va) v(xdut.xana.vb) v(xdut.xana.vg)
 .endc

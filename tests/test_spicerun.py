@@ -177,7 +177,7 @@ def test_unsettled_run_fails_with_its_figures(signoff_env, monkeypatch):
         spicerun.Session("drift", stop_us=60).run("drift", [(32, 27.0)])
 
 
-@pytest.mark.parametrize("code, temp, length", [(32, 27.0, 60.7), (0, 85.0, 81.3), (63, -20.0, 49.6)])
+@pytest.mark.parametrize("code, temp, length", [(32, 27.0, 62.7), (0, 85.0, 83.3), (63, -20.0, 51.6)])
 def test_run_length_follows_the_period_estimate(code, temp, length):
     assert spicerun.run_length_us(code, temp) == pytest.approx(length, abs=0.15)
 

@@ -26,6 +26,7 @@ ramp with PD held high, PD falls at 200 ns, and the run goes on until the loop
 has settled. No bench judges a period unless the period before it agrees
 within 0.02%, and the measurement prints that spread (``settle_spread_pct``)
 beside every frequency it reports. A record that cannot show it fails its
-bench. The command benches run 80 us for each code and temperature, and
-``push`` 60 us at each supply. The ``.ic`` on VG was removed, because the
+bench. The command benches run each code and temperature for 32 us plus a
+little over three periods of the estimated period, ``osc`` and ``push`` run
+60 us, and ``wake`` 120 us. The ``.ic`` on VG was removed, because the
 supply ramp undid it.

@@ -18,7 +18,7 @@ CHOP = "xdut.sel"
 # more, with the period estimated from the code and temperature. The settled
 # proof at its end decides whether that was long enough, and a run that cannot
 # show it fails.
-SETTLE_US = 30.0
+SETTLE_US = 32.0
 NOMINAL_PERIOD_US = 9.6
 STEP_PER_CODE = 0.0069
 STEP_LIMIT = "20n"
