@@ -28,17 +28,17 @@ Review of the plan
      - Minimum-width binary bits lose width, so the bit weights and the range are wrong.
      - blocks trim_accuracy
      - Every trim bit is a count of one 2u/5u cascode unit splitting the drain current of two M1 stacks (71 units, 4 always to the capacitor, 4 always to DUMP).
-     - ``trim`` measures codes 0, 31, 32 and 63 at every corner, but over single early periods that are not settled, so its range rows are open. The scan of all 64 codes is not built.
+     - ``trim`` measures codes 0, 31, 32 and 63 at every corner on settled periods: at tt -21.9 % and +21.4 % with a 0.455 % carry 31 to 32. ``make scan`` is built but was not run on this circuit.
    * - R3
      - Gate-switched trim bits share charge with VG on a code change.
      - degrades trim
      - Trim gates never move. Drains are steered in ``trimsw`` and the code is taken at a falling CMP edge.
-     - ``tests/seq/sequencer_tb.sv`` checks the code timing. The whole-circuit code-change run is not built.
+     - ``tests/seq/sequencer_tb.sv`` checks the code timing. ``codestep`` steps the code 31 to 32 mid-run at tt and fast: at tt VG moves 0.24 mV and the frequency 0.456 %.
    * - R4
      - A dump node at VDDA makes the shared charge follow the supply.
      - blocks supply_pushing
      - DUMP is one NMOS diode fed from eight bias units, near 1 V and not tied to VDDA.
-     - ``push`` at every corner, with wire estimates on DA and DB. Open: 0.12 % at fast, the tt run stopped with NaN.
+     - ``push`` at every corner from settled periods, with wire estimates on DA and DB. Open: 0.507 % at tt, set by L1.
    * - R5
      - Unequal P1 and P3 drain voltages move I1 through the loop factor.
      - blocks supply_pushing
@@ -53,7 +53,7 @@ Review of the plan
      - A pure power law pinned at 27 C misses the trimmed curve by about 2% at both ends.
      - blocks both 2% rows
      - The curve carries a curvature term, is fitted to the trimmed typical run by ``make curve`` and held fresh by the row ``curve_fresh``.
-     - ``ftemp`` prints the deviation against the published curve and against a pure power law, at -20, 27 and 85 C. Open: the curve is not published yet, because the typical run stopped with NaN at 27 C, so ``ftemp`` fails before its sweep.
+     - ``ftemp`` prints the deviation against the published curve and against a pure power law at -20, 0, 27, 55 and 85 C. The curve (``data/ftemp_typical.json``) is published from the typical run.
    * - R8
      - With VDDD absent, level shifters settle at random and can leave the analog part on.
      - degrades margin
@@ -62,8 +62,8 @@ Review of the plan
    * - R9
      - Overlapping multiplexer controls short CB to VR2.
      - degrades pushing
-     - The multiplexer swaps while PRE_B still holds CB. The release follows 16 delay cells and the precharge 24, so VR1 never feeds both capacitors.
-     - ``seqcells`` measures the delay. The charge lost at the swap is not measured.
+     - The multiplexer swaps while PRE_B still holds CB. CB is released only once the multiplexer's shifted select is sensed back, and CA is precharged only once the steering of MA is sensed, so VR1 never feeds both capacitors.
+     - ``tests/seq/sequencer_tb.sv`` checks the order with the shifter skews swapped, and ``seqcells`` checks it on the cells. The charge lost at the swap is not measured.
    * - R10
      - About 150 whole-circuit runs at minutes each exceed the CI time.
      - degrades margin
@@ -120,12 +120,12 @@ and its status in this tree.
      - M1's drain is P1's diode node, so it follows VDDA, and I_A moves -0.56% over 1.4 to 1.6 V at tt.
      - blocks supply_pushing
      - M1, MA and MB are cascoded, with drains held at one potential that does not follow VDDA.
-     - L1_STATUS
+     - ``push`` at every corner from settled periods: 0.507 % at tt, unmet and pending. Not fixed yet.
    * - L2
      - The op-amp load and P1:P3 give 4.4 mV and 1.6 mV sigma of offset, so two sigma moves I_A by 21% and 13%.
      - blocks trimmed_tempco_mismatch
      - Op-amp, P1:P3 and M1:M3 sized from the kit's mismatch coefficients for at most 4% sigma of I_A.
-     - L2_STATUS
+     - ``ftemp`` over the ten fixed-seed samples at tt. Sizing not changed yet, open.
    * - L3
      - trim, push and ftemp measured periods of the start-up transient.
      - blocks four rows
@@ -135,17 +135,17 @@ and its status in this tree.
      - A whole-circuit run took 338 s for 42 us at tt, with about 1,200 steps at every switching event from the 24-cell delay chain.
      - blocks the mismatch row in CI
      - The sequencer orders its switches from the multiplexer and steering levels sensed back after the level shifters, with no delay chain, and holds the trim code in latches (31 cells instead of 67).
-     - L4_STATUS
+     - ``osc`` at tt: 9,242 time points for 42 us, about 650 of them at each switching event, 133 s of CPU (2.6 to 3.2 s a simulated microsecond at tt, slow and fast). Better than before, but above the aims of 200 steps an event and 1.5 s a microsecond, open.
    * - L5
      - ftemp judged three temperatures only, with the curve pinned at two of them, and never tried the trim code's neighbours.
      - blocks both 2% rows
      - ftemp trims by the same neighbour search as trim, then judges -20, 0, 27, 55 and 85 C. The published curve is fitted to the five typical temperatures.
-     - L5_STATUS
+     - ``ftemp`` at every corner and sample, and ``make curve``. Fixed.
    * - L6
      - VG is pulled to ground in power-down and overshoots 27 to 30% at wake.
      - degrades wakeup
      - VG preset near its operating level at wake.
-     - L6_STATUS
+     - ``wake`` prints VG's peak over its final value: 38 % at tt. Not fixed yet, open.
    * - L7
      - The wake-up measurement took its settled period from an unproven record end and reported the start of the first in-tolerance period.
      - blocks wakeup
@@ -155,14 +155,14 @@ and its status in this tree.
      - The sequencer's 67 cells leaked 672 nA from VDDD in power-down at ff, 85 C.
      - degrades the power-down figure
      - 31 cells, no delay chain. The host's own buffers in the benches are on a supply of their own, so they are not counted.
-     - L8_STATUS
+     - ``pd`` at fast with VDDD present, at 1.08 V and absent: 268 nA from VDDD with VDDD present, 24.6 nA from VDDA at VDDA 1.6 V with VDDD 1.08 V. Improved, reported.
    * - L9
      - A cascode biased from DUMP leaves M1 an 87 mV window at ss, -20 C, 1.4 V and moves 180 mV with the code.
      - blocks supply_pushing at slow
      - Cascode gates from a replica branch fed by a copy of I1, and P1:P3 widened.
-     - L9_STATUS
+     - Not fixed yet, open (no cascode on M1 yet).
    * - L10
      - An op-amp sized for 0.3 mV sigma loads D3 and the mirror node and takes the phase margin to 15 to 30 degrees.
      - would break loop_stability
      - Op-amp at most 1.0 mV sigma with at most 0.3 mV from the load, loop recompensated.
-     - L10_STATUS
+     - ``loop`` at every corner, unchanged op-amp. Open together with L2.

@@ -51,3 +51,17 @@ default                           NaN at 6.03 us           (stopped)
 
 These runs used the sequencer that orders its switches from the sensed switch
 levels, on the schematic netlists.
+
+Still open
+----------
+
+``chgtol=1e-16`` is not enough everywhere. In the clean-clone sign-off run,
+``trim`` at the fast corner stopped at code 24 at 32.04 us, and ``ftemp`` at
+the fast corner stopped at code 25 at -20 C at 5.98 us. The ``trim`` case was
+rerun with every node saved, and the ``ftemp`` case was not examined. In the
+``trim`` case the comparator's output node moved 0.15 V a step,
+accelerating, while the steps grew from 7 to 11 ns, and the next step ran into
+the decision. The same deck ran through with ``chgtol=1e-17`` and with
+``trtol=3`` added, each taking about 28% longer than the stopped run under the
+same machine load, and stopped again with ``itl4=4``. Neither setting has been run over the whole sign-off yet, so the
+rows of the stopped runs stand in ``signoff/pending``.
