@@ -48,7 +48,7 @@ Review of the plan
      - VG slews from ground at wake, and the loop's right-half-plane zero threatens stability at the fast corner.
      - blocks wakeup
      - The loop amplifier has its own bias that does not depend on the loop, and D3 is held at ground in power-down and while VG is below threshold.
-     - ``loop`` (phase margin, tt, slow, fast), ``start`` and ``wake`` at every corner.
+     - ``loop`` (59 to 71 degrees at tt, slow and fast), ``start`` and ``wake`` at every corner (13.1 to 22.2 us). The VG preset is not built yet (L6).
    * - R7
      - A pure power law pinned at 27 C misses the trimmed curve by about 2% at both ends.
      - blocks both 2% rows
@@ -68,7 +68,7 @@ Review of the plan
      - About 150 whole-circuit runs at minutes each exceed the CI time.
      - degrades margin
      - One ngspice session per trim search and sweep, one period measured where the bench allows.
-     - A 40 us whole-circuit run takes 4 to 5 minutes at tt, slow and fast, above the one-minute aim, and the sign-off took 36 minutes on 8 cores with ftemp stopped before its sweep. Open.
+     - A whole-circuit run costs about 3 s of CPU a simulated microsecond at tt, so one settled run of about 60 us takes 3 minutes, above the one-minute aim. The clean-clone CI run took 78 minutes on 8 cores. Open.
    * - R11
      - Two crossings a period make 0.8 mV of comparator noise into 28 ns of jitter.
      - stretch row
