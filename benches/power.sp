@@ -3,24 +3,20 @@ mocwakeclock active power
 .include cells/mocwakeclock.spice
 .param pd0=1 tpd=200n b5=1 b4=0 b3=0 b2=0 b1=0 b0=0
 .include benches/include/harness.sp
+XDUT VDDA VDDD 0 VR VR1 VR2 PD T5 T4 T3 T2 T1 T0 CLK READY mocwakeclock
 
 .control
-save v(xdut.cmp) v(vdda) v(vddd) i(vsupa) i(vsupd)
-tran 5n 40u 0 20n uic
+set wr_singlescale
+set wr_vecnames
+set numdgt=15
+save v(clk) v(vdda) v(vddd) i(vsupa) i(vsupd)
 
-* average over the last whole period, after the loop has settled (osc at tt
-* shows successive periods within 0.02% from 17 us on)
-meas tran tstart when v(xdut.cmp)=0.5 rise=4
-meas tran tstop when v(xdut.cmp)=0.5 rise=5
-meas tran ia avg i(vsupa) from=tstart to=tstop
-meas tran id avg i(vsupd) from=tstart to=tstop
-meas tran vdda find v(vdda) at=tstop
-meas tran vddd find v(vddd) at=tstop
-let pa = ia*vdda*1e6
-let pd = id*vddd*1e6
-let ptot = pa + pd
-echo "active_uw = $&ptot"
-echo "analog_uw = $&pa"
-echo "logic_uw = $&pd"
+* The loop settles within about 55 us of the release at 27 C (osc, tt), and the
+* post judges the last two full clock periods only after showing them within
+* 0.02% of each other.
+rusage cputime
+tran 5n 66u 0 20n uic
+rusage all
+wrdata power.txt v(clk) v(vdda) v(vddd) i(vsupa) i(vsupd)
 .endc
 .end

@@ -1,4 +1,9 @@
 mocwakeclock reference start-up from a supply ramp
+
+* conservative time steps
+* With 50 ns steps the PSP models returned NaN at ff, 85 C while the preset detector sat at mid-supply
+* during the ramp (doc/failures/reference-ramp-nan.rst).
+.options trtol=1
 .include cells/wakeclock.spice
 
 * analog supply ramped over 10 us in 0.5 us segments, power-down released
@@ -14,27 +19,27 @@ VPD PD 0 0
 BPDB PDB 0 v=v(VDDA)
 
 * reference, core, dump clamp and trim at mid code
-XREF VR VG D1 D3 D3 BIASP VDDA 0 PD PDB refloop
-XCORE VG D1 D3 DA DB TA5 TA4 TA3 TA2 TA1 TA0 TB5 TB4 TB3 TB2 TB1 TB0 DUMP VA VB 0 mobcore
+XREF VR VG VC D1 D3 D3 BIASP VDDA 0 PD PDB refloop
+XCORE VG VC D1C D3 DA DB TA5 TA4 TA3 TA2 TA1 TA0 TB5 TB4 TB3 TB2 TB1 TB0 DUMP VA VB 0 mobcore
+* I1 sensed at the core's D1 pin, because the extracted core has no schematic device names
+VID1 D1 D1C 0
 XTRIM TA5 TA4 TA3 TA2 TA1 TA0 TB5 TB4 TB3 TB2 TB1 TB0 DA DB DUMP VDDA 0 0 0 0 0 0 VDDA VDDA VDDA VDDA VDDA VDDA 0 trimsw
 XRAMP VR1 VA VB DA DB DUMP 0 VDDA 0 VDDA VDDA 0 BIASP VDDA 0 rampsw
-CWVG VG 0 20f
-CWD3 D3 0 10f
 
 .control
-save @n.xcore.xm1d.nsg13_hv_nmos[ids] v(vg) v(vdda)
+save i(vid1) v(vg) v(vdda)
 
-* supply ramp from zero
-tran 20n 60u 0 50n uic
-meas tran ramped avg @n.xcore.xm1d.nsg13_hv_nmos[ids] from=55u to=60u
+* run the supply ramp from zero
+tran 10n 60u 0 10n uic
+meas tran ramped avg i(vid1) from=55u to=60u
 let full = v(vdda)[length(v(vdda)) - 1]
 set full_value = $&full
 set ramped_value = $&ramped
 
 * settled loop: full supply from the start, run as long
 alter @vsupa[pwl] = [ 0 $full_value 1 $full_value ]
-tran 20n 60u 0 50n uic
-meas tran settled avg @n.xcore.xm1d.nsg13_hv_nmos[ids] from=55u to=60u
+tran 10n 60u 0 10n uic
+meas tran settled avg i(vid1) from=55u to=60u
 let ratio = $ramped_value/settled
 let settled_na = 1e9*settled
 let ramped_na = 1e9*$ramped_value

@@ -22,8 +22,8 @@ XSSL SELB SEL_S VDDD VSS sense
 XSDA DIS_ANH DIS_AS VDDD VSS sense
 
 * current reference and core
-XREF VR VG D1 D3 D3 BIASP VDDA VSS PD PDB refloop
-XCORE VG D1 D3 DA DB TA5 TA4 TA3 TA2 TA1 TA0 TB5 TB4 TB3 TB2 TB1 TB0 DUMP VA VB VSS mobcore
+XREF VR VG VC D1 D3 D3 BIASP VDDA VSS PD PDB refloop
+XCORE VG VC D1 D3 DA DB TA5 TA4 TA3 TA2 TA1 TA0 TB5 TB4 TB3 TB2 TB1 TB0 DUMP VA VB VSS mobcore
 
 * trim and ramp switches
 XTRIM TA5 TA4 TA3 TA2 TA1 TA0 TB5 TB4 TB3 TB2 TB1 TB0 DA DB DUMP TH5 TH4 TH3 TH2 TH1 TH0 TN5 TN4 TN3 TN2 TN1 TN0 VDDA VSS trimsw
@@ -34,28 +34,9 @@ XMUX VA VB VR2 INP INN SELH SELB VDDA VSS chopmux
 XCMP INP INN CMP BIASP VDDA VDDD VSS PD PDB comparator
 
 * wire estimates between blocks
-* Routing of 50 to 200 um of Metal2 at about 0.1 fF/um, plus vias.
-CWVG VG VSS 20f
-CWD1 D1 VSS 10f
-CWD3 D3 VSS 10f
-CWDA DA VSS 15f
-CWDB DB VSS 15f
-CWVA VA VSS 20f
-CWVB VB VSS 20f
-CWDU DUMP VSS 30f
+* Routing of 50 to 200 um of Metal2 at about 0.1 fF/um, plus vias. The nets of
+* mobcore carry its extracted wiring instead.
 CWBP BIASP VSS 20f
 CWIP INP VSS 10f
 CWIN INN VSS 10f
-CWTA5 TA5 VSS 5f
-CWTA4 TA4 VSS 5f
-CWTA3 TA3 VSS 5f
-CWTA2 TA2 VSS 5f
-CWTA1 TA1 VSS 5f
-CWTA0 TA0 VSS 5f
-CWTB5 TB5 VSS 5f
-CWTB4 TB4 VSS 5f
-CWTB3 TB3 VSS 5f
-CWTB2 TB2 VSS 5f
-CWTB1 TB1 VSS 5f
-CWTB0 TB0 VSS 5f
 .ends

@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before design work against the specification, and a second
 set of cases was read against the plan afterwards. Every case below was worked
-by hand, and the run named in the last column is the one that shows it. Status
-is that of the schematic netlists in this tree. Figures quoted in other documents
+out from the plan, and the run named in the last column is the one that shows it. Status
+is that of this tree, with mobcore simulated from its extracted layout and the
+other blocks from their schematics. Figures quoted in other documents
 name their bench and corner.
 
 Review of the plan
@@ -28,7 +29,7 @@ Review of the plan
      - Minimum-width binary bits lose width, so the bit weights and the range are wrong.
      - blocks trim_accuracy
      - Every trim bit is a count of one 2u/5u cascode unit splitting the drain current of two M1 stacks (71 units, 4 always to the capacitor, 4 always to DUMP).
-     - ``trim`` measures codes 0, 31, 32 and 63 at every corner on settled periods: at tt -21.9 % and +21.4 % with a 0.455 % carry 31 to 32. ``make scan`` is built but was not run on this circuit.
+     - ``trim`` measures codes 0, 31, 32 and 63 at every corner on settled periods. ``make scan`` at tt on the extracted core (doc/trim-scan.rst): monotonic, -22.69 % to +21.34 % of f(32), every step between 0.490 % (31 to 32) and 0.769 % (3 to 4).
    * - R3
      - Gate-switched trim bits share charge with VG on a code change.
      - degrades trim
@@ -38,7 +39,7 @@ Review of the plan
      - A dump node at VDDA makes the shared charge follow the supply.
      - blocks supply_pushing
      - DUMP is one NMOS diode fed from eight bias units, near 1 V and not tied to VDDA.
-     - ``push`` at every corner from settled periods, with wire estimates on DA and DB. Open: 0.507 % at tt, set by L1.
+     - ``push`` at every corner from settled periods, on the extracted DA and DB (15 fF each). 0.070 % at tt since L1 was fixed.
    * - R5
      - Unequal P1 and P3 drain voltages move I1 through the loop factor.
      - blocks supply_pushing
@@ -48,7 +49,7 @@ Review of the plan
      - VG slews from ground at wake, and the loop's right-half-plane zero threatens stability at the fast corner.
      - blocks wakeup
      - The loop amplifier has its own bias that does not depend on the loop, and D3 is held at ground in power-down and while VG is below threshold.
-     - ``loop`` (59 to 71 degrees at tt, slow and fast), ``start`` and ``wake`` at every corner (13.1 to 22.2 us). The VG preset is not built yet (L6).
+     - ``loop`` (54 to 67 degrees at tt, slow and fast), ``start`` and ``wake`` at every corner (code 31: 24.8 us at tt in the clean-clone sign-off of commit 7dea80a; codes 0 and 63: 30.5 us at tt, ``signoff sim``, mobcore extracted). VG is preset at wake (L6).
    * - R7
      - A pure power law pinned at 27 C misses the trimmed curve by about 2% at both ends.
      - blocks both 2% rows
@@ -68,7 +69,7 @@ Review of the plan
      - About 150 whole-circuit runs at minutes each exceed the CI time.
      - degrades margin
      - One ngspice session per trim search and sweep, one period measured where the bench allows.
-     - A whole-circuit run costs about 3 s of CPU a simulated microsecond at tt, so one settled run of about 60 us takes 3 minutes, above the one-minute aim. The clean-clone CI run took 78 minutes on 8 cores. Open.
+     - A whole-circuit run costs about 3 s of CPU a simulated microsecond at tt, so one settled run of about 67 us takes 3.5 minutes, above the one-minute aim (doc/failures/whole-circuit-step-bursts.rst). Open.
    * - R11
      - Two crossings a period make 0.8 mV of comparator noise into 28 ns of jitter.
      - stretch row
@@ -89,7 +90,7 @@ Second review
    * - 1
      - A 3 nA trim bit made as a 1.6 mm channel cannot fill within the wake-up time.
      - The low bits are counts of short cascode units that split the current of a 40 um stack, so no device is longer than 40 um.
-     - ``wake`` runs at code 31, with every low bit set.
+     - ``wake`` runs at codes 0 and 63, the second with every trim bit set: the period is settled within 0.5 % 30.5, 30.8 and 18.8 us after PD falls at code 0 and 21.5, 23.3 and 33.9 us at code 63 at tt, slow and fast (``signoff sim``, mobcore extracted, other blocks schematic).
    * - 2
      - Supplies rising with PD low leave the sequencer unreset.
      - The host must hold PD high while the supplies ramp, which is the only reset, and the port table says so.
@@ -119,13 +120,13 @@ and its status in this tree.
    * - L1
      - M1's drain is P1's diode node, so it follows VDDA, and I_A moves -0.56% over 1.4 to 1.6 V at tt.
      - blocks supply_pushing
-     - M1, MA and MB are cascoded, with drains held at one potential that does not follow VDDA.
-     - ``push`` at every corner from settled periods: 0.507 % at tt, unmet and pending. Not fixed yet.
+     - M1, MA and MB are cascoded, with gates on VC from a replica branch, so their drains sit near 0.36 V at every supply, corner and code.
+     - ``refdc`` (signoff/reference.toml): I_A moves 0.056, 0.060 and 0.047 % over 1.4 to 1.6 V at tt, slow and fast. ``push`` on the extracted core, from settled periods, in the clean-clone sign-off of commit 7dea80a: 0.058, 0.093 and 0.037 % at tt, slow and fast. Fixed.
    * - L2
      - The op-amp load and P1:P3 give 4.4 mV and 1.6 mV sigma of offset, so two sigma moves I_A by 21% and 13%.
      - blocks trimmed_tempco_mismatch
-     - Op-amp, P1:P3 and M1:M3 sized from the kit's mismatch coefficients for at most 4% sigma of I_A.
-     - ``ftemp`` over the ten fixed-seed samples at tt. Sizing not changed yet, open.
+     - P1:P3 5.5u/10u, op-amp pair 20u/3u with a 5 x 4u/10u load, M1 and M3 as eight and six 3.2u/10u units, with the sums in the cell comments.
+     - ``refmatch`` over the ten fixed-seed samples at tt: I_A spread 3.985 % sigma/mean, drift 0.344 %, op-amp offset 0.746 mV sigma (0.29 mV from the load). Met by the draw and with little margin (doc/failures/reference-mismatch-spread.rst); ``ftemp`` over the ten samples in the clean-clone sign-off of commit 7dea80a (mobcore extracted): largest departure from the published curve 0.076 to 0.477 %. Met.
    * - L3
      - trim, push and ftemp measured periods of the start-up transient.
      - blocks four rows
@@ -135,7 +136,7 @@ and its status in this tree.
      - A whole-circuit run took 338 s for 42 us at tt, with about 1,200 steps at every switching event from the 24-cell delay chain.
      - blocks the mismatch row in CI
      - The sequencer orders its switches from the multiplexer and steering levels sensed back after the level shifters, with no delay chain, and holds the trim code in latches (31 cells instead of 67).
-     - ``osc`` at tt: 9,242 time points for 42 us, about 650 of them at each switching event, 133 s of CPU (2.6 to 3.2 s a simulated microsecond at tt, slow and fast). Better than before, but above the aims of 200 steps an event and 1.5 s a microsecond, open.
+     - The delay chain is gone, but an event still takes about 680 steps, a chain of about 50 transitions through three shifter round trips, and looser tolerances stop with NaN (doc/failures/whole-circuit-step-bursts.rst). ``osc`` prints its steps, the steps of its busiest event and its CPU time: 14,277 steps and 3.1 s a simulated microsecond at tt with the 10 ns step limit on an idle machine; at slow 22,993 steps, 743 at the busiest event and 5.3 s a simulated microsecond with seven other simulations running (``osc`` at slow, ``signoff sim``, mobcore extracted). The aims of 200 steps an event and 1.5 s a microsecond at slow are missed, and so is CI's time (doc/failures/ci-oversubscription.rst). The tree of commit cca5abd ran past the 7,200 s limit of CI (doc/failures/ci-time-limit.rst). The small configurations now run on one core beside the whole circuit on seven, the trim searches step the codes of a search inside one run (``trim`` four runs instead of six or seven, ``ftemp`` six instead of seven or eight), and ``osc``, ``push`` and ``power`` end their records by temperature (66.7 us at 27 C instead of 90 us). Tried and not kept: the default ``chgtol`` of 1e-14 with the 10 ns step limit (``osc`` at tt, mobcore extracted) took 137 steps a microsecond against 234, and stopped at 24.9 us with ``Timestep too small`` at node VR; twice the amplifier's bias currents raised the loop's crossover from 39.6 to 63.3 kHz at tt and took its phase margin from 58.9 to 48.6 degrees (``loop`` at tt, schematic), too little margin left for fast, so the loop's settling time stays. Open.
    * - L5
      - ftemp judged three temperatures only, with the curve pinned at two of them, and never tried the trim code's neighbours.
      - blocks both 2% rows
@@ -144,8 +145,8 @@ and its status in this tree.
    * - L6
      - VG is pulled to ground in power-down and overshoots 27 to 30% at wake.
      - degrades wakeup
-     - VG preset near its operating level at wake.
-     - ``wake`` prints VG's peak over its final value: 38 % at tt. Not fixed yet, open.
+     - VG, VC and D1 are preset by switches at the rails while a detector on VG shows it below its operating level.
+     - ``refwake``: VG peaks 4.3, 0.9 and 8.7 % over its final value at tt, slow and fast. ``wake`` on the extracted core at codes 0 and 63: VG peaks 5.3 and 5.1 % over its final value at tt, 1.1 and 1.1 % at slow, 10.1 and 10.8 % at fast, and the period is settled within 0.5 % 18.8 to 33.9 us after PD falls (``signoff sim``, tt, slow, fast). Fixed.
    * - L7
      - The wake-up measurement took its settled period from an unproven record end and reported the start of the first in-tolerance period.
      - blocks wakeup
@@ -159,10 +160,10 @@ and its status in this tree.
    * - L9
      - A cascode biased from DUMP leaves M1 an 87 mV window at ss, -20 C, 1.4 V and moves 180 mV with the code.
      - blocks supply_pushing at slow
-     - Cascode gates from a replica branch fed by a copy of I1, and P1:P3 widened.
-     - Not fixed yet, open (no cascode on M1 yet).
+     - Cascode gates from a replica branch fed by two I1, independent of DUMP. P1:P3 widened. The dump switches of the idle mirror are 8u so that DB keeps its headroom at code 0.
+     - ``refdc`` at 1.4 and 1.6 V, codes 0, 31, 32, 63: least VDS - VDsat 53.1, 55.2 and 48.8 mV at tt, slow and fast (doc/failures/reference-dump-steering.rst). Fixed.
    * - L10
      - An op-amp sized for 0.3 mV sigma loads D3 and the mirror node and takes the phase margin to 15 to 30 degrees.
      - would break loop_stability
-     - Op-amp at most 1.0 mV sigma with at most 0.3 mV from the load, loop recompensated.
-     - ``loop`` at every corner, unchanged op-amp. Open together with L2.
+     - Op-amp at 0.75 mV sigma with 0.29 mV from the load, Miller capacitor 4.5 pF.
+     - ``loop`` at 1.4 and 1.6 V: 58.2 to 64.3 degrees at tt, 61.2 to 67.1 at slow, 54.0 to 60.6 at fast (ff, 85 C). Fixed.

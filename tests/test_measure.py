@@ -413,6 +413,38 @@ def test_wake_alternating_periods_against_the_settled_rule(tmp_path, capsys, wob
         assert_error(*result, "period never settles within the record", "settle_spread_pct = 0.05")
 
 
+@pytest.mark.parametrize("slow", ["code0", "code63"])
+def test_wake_of_two_codes_reports_the_slower_and_each(tmp_path, capsys, slow):
+    taus = {"code0": 10e-6, "code63": 10e-6}
+    taus[slow] = 20e-6
+    paths = [wake_file(tmp_path, 0.3, taus[label], stop_after=250e-6, name=f"{label}.txt")[0]
+             for label in ("code0", "code63")]
+    code, figures, err = run(capsys, "wake", *paths, "--labels", "code0", "code63",
+                             "--clock", "cmp", "--enable", "pd")
+    assert code == 0, err
+    assert figures["settle_us"] == figures[f"settle_{slow}_us"]
+    other = "code63" if slow == "code0" else "code0"
+    assert figures[f"settle_{other}_us"] < figures["settle_us"]
+    assert figures["settled_period_code0_us"] == pytest.approx(10.0, rel=1e-3)
+
+
+def test_wake_of_two_codes_fails_when_one_never_settles(tmp_path, capsys):
+    good, _, _ = wake_file(tmp_path, 0.3, 10e-6, stop_after=250e-6, name="good.txt")
+    drifting, _, _ = wake_file(tmp_path, 0.3, 100e-6, stop_after=100e-6, name="drifting.txt")
+    result = run(capsys, "wake", good, drifting, "--labels", "code0", "code63",
+                 "--clock", "cmp", "--enable", "pd")
+    assert_error(*result, "drifting.txt", "never settles within the record")
+
+
+@pytest.mark.parametrize("labels", [[], ["code0"], ["code0", "code0"]])
+def test_wake_of_two_records_needs_one_distinct_label_each(tmp_path, capsys, labels):
+    paths = [wake_file(tmp_path, 0.3, 10e-6, stop_after=250e-6, name=f"w{index}.txt")[0] for index in range(2)]
+    extra = ["--labels", *labels] if labels else []
+    code, figures, err = run(capsys, "wake", *paths, *extra, "--clock", "cmp", "--enable", "pd")
+    assert code != 0 and figures == {}
+    assert "label" in err
+
+
 # Supply pushing
 
 def push_files(tmp_path, freqs_khz, steps=(0.0, 0.0, 0.0)):
@@ -601,3 +633,142 @@ def test_osc_reads_real_ngspice_wrdata_output(tmp_path):
     figures = dict(line.split(" = ") for line in result.stdout.splitlines())
     assert float(figures["freq_khz"]) == pytest.approx(100.0, rel=1e-3)
     assert float(figures["duty_pct"]) == pytest.approx(40.0, abs=0.1)
+
+
+# Run cost
+
+def cost_log(tmp_path, lines):
+    path = tmp_path / "run.log"
+    path.write_text("\n".join(lines) + "\n")
+    return str(path)
+
+
+def test_osc_cost_reads_steps_and_cpu(tmp_path, capsys):
+    log = cost_log(tmp_path, ["No. of Data Rows : 1234", "elapsed time since last call (seconds) = 12.5 ",
+                              "Accepted timepoints = 1234", "Rejected timepoints = 56"])
+    path = osc_file(tmp_path)
+    code, figures, err = run(capsys, "osc", path, "--clock", "clk", "--log", log)
+    assert code == 0, err
+    assert figures["accepted_points"] == 1234
+    assert figures["rejected_points"] == 56
+    wave = measure.read_wave(path)
+    assert figures["steps"] == wave.time.size
+    assert figures["cpu_s"] == pytest.approx(12.5)
+    assert figures["cpu_s_per_us"] == pytest.approx(12.5 / (1e6 * wave.time[-1]), rel=1e-3)
+    assert 0 < figures["event_steps"] < wave.time.size
+
+
+def test_osc_cost_counts_the_busiest_event(tmp_path):
+    times = np.concatenate([np.linspace(0, 20e-6, 200), 10e-6 + np.linspace(0, 100e-9, 500)])
+    wave = measure.Wave("burst", ["time"], np.sort(times)[:, None])
+    assert measure.event_steps(wave, [5e-6, 10e-6]) >= 500
+
+
+@pytest.mark.parametrize("lines", [[], ["elapsed time since last call (seconds) = 1.0"] * 2,
+                                   ["elapsed time since last call (seconds) = soon"]])
+def test_osc_cost_fails_on_an_unreadable_log(tmp_path, capsys, lines):
+    log = cost_log(tmp_path, lines)
+    code, _, err = run(capsys, "osc", osc_file(tmp_path), "--clock", "clk", "--log", log)
+    assert code == 1
+    assert "rusage" in err or "unreadable value" in err
+
+
+def test_osc_cost_fails_without_its_log(tmp_path, capsys):
+    code, _, err = run(capsys, "osc", osc_file(tmp_path), "--clock", "clk", "--log", str(tmp_path / "none.log"))
+    assert code == 1
+    assert "cannot read" in err
+
+
+# Active power over settled periods
+
+def power_file(tmp_path, rises, analog_ua, logic_ua, vdda=1.5, vddd=1.2, stop=None):
+    """Clock with the given rising edges, constant supplies and piecewise supply currents."""
+    stop = stop or rises[-1] + 2e-6
+    columns = {
+        "v(clk)": clock_from_rises(rises),
+        "v(vdda)": (np.array([0.0, stop]), np.array([vdda, vdda])),
+        "v(vddd)": (np.array([0.0, stop]), np.array([vddd, vddd])),
+        "i(vsupa)": analog_ua,
+        "i(vsupd)": logic_ua,
+    }
+    return write_wrdata(tmp_path / "power.txt", columns, stop)
+
+
+POWER_ARGS = ["--clock", "clk", "--current", "i(vsupa)", "--supply", "vdda", "--name", "analog",
+              "--current", "i(vsupd)", "--supply", "vddd", "--name", "logic"]
+
+
+def test_power_of_constant_currents(tmp_path, capsys):
+    rises = [1e-6 + 10e-6 * k for k in range(6)]
+    flat = (np.array([0.0, 1.0]), np.array([4e-6, 4e-6]))
+    logic = (np.array([0.0, 1.0]), np.array([1e-6, 1e-6]))
+    path = power_file(tmp_path, rises, flat, logic)
+    code, figures, err = run(capsys, "power", path, *POWER_ARGS)
+    assert code == 0, err
+    assert figures["analog_uw"] == pytest.approx(6.0, rel=1e-4)
+    assert figures["logic_uw"] == pytest.approx(1.2, rel=1e-4)
+    assert figures["active_uw"] == pytest.approx(7.2, rel=1e-4)
+    assert figures["settle_periods"] == 2
+
+
+def test_power_ignores_the_start_up_before_the_judged_periods(tmp_path, capsys):
+    rises = [1e-6 + 10e-6 * k for k in range(6)]
+    # 100 uA until 25 us, 4 uA from then on: the last two periods start at 31 us
+    analog = (np.array([0.0, 25e-6, 25.1e-6, 1.0]), np.array([100e-6, 100e-6, 4e-6, 4e-6]))
+    logic = (np.array([0.0, 1.0]), np.array([0.0, 0.0]))
+    path = power_file(tmp_path, rises, analog, logic)
+    code, figures, err = run(capsys, "power", path, *POWER_ARGS)
+    assert code == 0, err
+    assert figures["analog_uw"] == pytest.approx(6.0, rel=1e-4)
+
+
+def test_power_weights_a_current_pulse_by_its_duration(tmp_path, capsys):
+    rises = [1e-6 + 10e-6 * k for k in range(6)]
+    # a 1 us pulse of 10 uA in each of the last two periods adds 1 uA on average
+    times = [0.0]
+    values = [0.0]
+    for rise in rises[-3:-1]:
+        times += [rise + 2e-6, rise + 2.001e-6, rise + 3e-6, rise + 3.001e-6]
+        values += [0.0, 10e-6, 10e-6, 0.0]
+    times.append(1.0)
+    values.append(0.0)
+    flat = (np.array([0.0, 1.0]), np.array([0.0, 0.0]))
+    path = power_file(tmp_path, rises, flat, (np.array(times), np.array(values)))
+    code, figures, err = run(capsys, "power", path, *POWER_ARGS)
+    assert code == 0, err
+    assert figures["logic_uw"] == pytest.approx(1.2, rel=2e-3)
+
+
+def test_power_on_unsettled_periods_fails(tmp_path, capsys):
+    rises = [1e-6, 11e-6, 21e-6, 31e-6, 41.05e-6]
+    flat = (np.array([0.0, 1.0]), np.array([4e-6, 4e-6]))
+    path = power_file(tmp_path, rises, flat, flat)
+    code, figures, err = run(capsys, "power", path, *POWER_ARGS)
+    assert_error(code, figures, err, "period not settled")
+
+
+def test_power_with_too_few_periods_fails(tmp_path, capsys):
+    rises = [1e-6, 11e-6]
+    flat = (np.array([0.0, 1.0]), np.array([4e-6, 4e-6]))
+    path = power_file(tmp_path, rises, flat, flat)
+    code, figures, err = run(capsys, "power", path, *POWER_ARGS)
+    assert_error(code, figures, err, "truncated waveform")
+
+
+def flat_power_file(tmp_path):
+    rises = [1e-6 + 10e-6 * k for k in range(6)]
+    flat = (np.array([0.0, 1.0]), np.array([4e-6, 4e-6]))
+    return power_file(tmp_path, rises, flat, flat)
+
+
+def test_power_with_a_missing_current_column_fails(tmp_path, capsys):
+    path = flat_power_file(tmp_path)
+    args = [arg if arg != "i(vsupd)" else "i(vsupx)" for arg in POWER_ARGS]
+    code, figures, err = run(capsys, "power", path, *args)
+    assert_error(code, figures, err, "no column")
+
+
+def test_power_with_unpaired_supplies_fails(tmp_path, capsys):
+    path = flat_power_file(tmp_path)
+    code, figures, err = run(capsys, "power", path, *POWER_ARGS[:-2])
+    assert_error(code, figures, err, "2 currents, 2 supplies and 1 names")

@@ -8,6 +8,9 @@
 * doc/failures/whole-circuit-nan.rst).
 .options chgtol=1e-16
 
+* The decks limit the step to 20 ns with the transistor sequencer and 40 ns
+* with the sequencer in co-simulation (whole-circuit-nan.rst).
+
 * supplies and references, ramped from zero in 5 ns segments
 * Runs start from zero with uic. A long first step into a ramp or an edge makes
 * Newton overshoot and the kit's PSP models return NaN, and each short segment
@@ -40,16 +43,17 @@ VPDU PDU 0 pwl(0 {pd0} {tpd} {pd0} {tpd+0.25n} {pd0*0.875} {tpd+0.5n} {pd0*0.75}
 BPDS PDS 0 v=v(PDU)*v(HOST)
 XBPD PD PDS HOST 0 sg13g2_buf_1
 
-* trim code, stepped from b to c at tcode in eight 0.25 ns segments
+* trim code, stepped from b to c at tcode in eight 0.25 ns segments, plus the
+* schedule inputs below
 .param c5={b5} c4={b4} c3={b3} c2={b2} c1={b1} c0={b0} tcode=1
 VCODE CODE 0 pwl(0 0 {tcode} 0 {tcode+0.25n} 0.125 {tcode+0.5n} 0.25 {tcode+0.75n} 0.375
 + {tcode+1n} 0.5 {tcode+1.25n} 0.625 {tcode+1.5n} 0.75 {tcode+1.75n} 0.875 {tcode+2n} 1)
-BT5S T5S 0 v=v(HOST)*({b5}+({c5}-{b5})*v(CODE))
-BT4S T4S 0 v=v(HOST)*({b4}+({c4}-{b4})*v(CODE))
-BT3S T3S 0 v=v(HOST)*({b3}+({c3}-{b3})*v(CODE))
-BT2S T2S 0 v=v(HOST)*({b2}+({c2}-{b2})*v(CODE))
-BT1S T1S 0 v=v(HOST)*({b1}+({c1}-{b1})*v(CODE))
-BT0S T0S 0 v=v(HOST)*({b0}+({c0}-{b0})*v(CODE))
+BT5S T5S 0 v=v(HOST)*({b5}+({c5}-{b5})*v(CODE)+v(SCHED5))
+BT4S T4S 0 v=v(HOST)*({b4}+({c4}-{b4})*v(CODE)+v(SCHED4))
+BT3S T3S 0 v=v(HOST)*({b3}+({c3}-{b3})*v(CODE)+v(SCHED3))
+BT2S T2S 0 v=v(HOST)*({b2}+({c2}-{b2})*v(CODE)+v(SCHED2))
+BT1S T1S 0 v=v(HOST)*({b1}+({c1}-{b1})*v(CODE)+v(SCHED1))
+BT0S T0S 0 v=v(HOST)*({b0}+({c0}-{b0})*v(CODE)+v(SCHED0))
 XBT5 T5 T5S HOST 0 sg13g2_buf_1
 XBT4 T4 T4S HOST 0 sg13g2_buf_1
 XBT3 T3 T3S HOST 0 sg13g2_buf_1
@@ -57,8 +61,19 @@ XBT2 T2 T2S HOST 0 sg13g2_buf_1
 XBT1 T1 T1S HOST 0 sg13g2_buf_1
 XBT0 T0 T0S HOST 0 sg13g2_buf_1
 
-* device under test
-XDUT VDDA VDDD 0 VR VR1 VR2 PD T5 T4 T3 T2 T1 T0 CLK READY mocwakeclock
+* code schedule inputs, zero unless a deck drives them
+* A deck that steps through several codes holds b5..b0 at zero and puts a
+* PWL source on each SCHED node, 0 to 1 with the same 2 ns edges.
+RSCHED5 SCHED5 0 1meg
+RSCHED4 SCHED4 0 1meg
+RSCHED3 SCHED3 0 1meg
+RSCHED2 SCHED2 0 1meg
+RSCHED1 SCHED1 0 1meg
+RSCHED0 SCHED0 0 1meg
+
+* The deck places the device under test, XDUT, between the sources above and
+* the host load below: mocwakeclock, or mocwakeclock_cosim with the sequencer
+* in co-simulation.
 
 * host load on CLK and READY
 XLCLK CLKH CLK HOST 0 sg13g2_buf_1

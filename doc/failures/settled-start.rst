@@ -30,3 +30,12 @@ bench. The command benches run each code and temperature for 32 us plus a
 little over three periods of the estimated period, ``osc`` and ``push`` run
 60 us, and ``wake`` 120 us. The ``.ic`` on VG was removed, because the
 supply ramp undid it.
+
+With the reworked reference, a 60 us record held no settled period at 85 C:
+``osc`` at ff, 1.4 V, 85 C (``make crossings``) and ``push`` at the fast corner
+at 1.4 V (0.089 % between its last two periods, ``signoff sim``, fast) both
+failed their settled proof. The reference settles with a damped swing of about
+10 us after the VG preset lets go at 85 C. ``osc`` and ``push`` now record
+90 us, and the command benches lengthen their settling time above 27 C.
+``osc``, ``push`` and ``power`` have since taken the command benches' length
+for their temperature, 87.4 us at 85 C (ci-time-limit.rst).

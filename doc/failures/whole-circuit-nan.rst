@@ -52,16 +52,29 @@ default                           NaN at 6.03 us           (stopped)
 These runs used the sequencer that orders its switches from the sensed switch
 levels, on the schematic netlists.
 
-Still open
+Step limit
 ----------
 
-``chgtol=1e-16`` is not enough everywhere. In the clean-clone sign-off run,
-``trim`` at the fast corner stopped at code 24 at 32.04 us, and ``ftemp`` at
-the fast corner stopped at code 25 at -20 C at 5.98 us. The ``trim`` case was
-rerun with every node saved, and the ``ftemp`` case was not examined. In the
-``trim`` case the comparator's output node moved 0.15 V a step,
-accelerating, while the steps grew from 7 to 11 ns, and the next step ran into
-the decision. The same deck ran through with ``chgtol=1e-17`` and with
-``trtol=3`` added, each taking about 28% longer than the stopped run under the
-same machine load, and stopped again with ``itl4=4``. Neither setting has been run over the whole sign-off yet, so the
-rows of the stopped runs stand in ``signoff/pending``.
+``chgtol=1e-16`` was not enough everywhere. In the clean-clone sign-off run
+of commit 6451102, ``trim`` at the fast corner stopped at code 24 at 32.04 us,
+and ``ftemp`` at the fast corner stopped at code 25 at -20 C at 5.98 us. On the
+reworked reference the ``osc`` deck at ff, -20 C, 1.6 V and code 25 (schematic
+netlists) stopped at 31.40 us, while the comparator's output node rose from a
+saturated preamplifier in steps that grew from 5 to 9 ns, and the next step
+ran into the decision. ``rshunt=1e12`` stopped at the same point.
+
+Steps are now limited to 10 ns in every deck that switches (``osc``, ``push``,
+``wake``, ``power``, ``codestep`` and the command benches), so that a
+comparator decision always spans several steps:
+
+=============================================  ==========================  =========
+Case (``osc`` deck, schematic netlists)        ``chgtol=1e-16``, 20 ns     10 ns
+=============================================  ==========================  =========
+ff, 27 C, 1.5 V, code 24                       ran, 214 s                  not run
+ff, -20 C, 1.6 V, code 25                      NaN at 31.40 us             ran, 256 s
+ff, -20 C, 1.6 V, code 32                      NaN at 14.27 us (crossing)  ran, 262 s
+tt, code 32                                    ran, 159 s                  ran, 185 s
+=============================================  ==========================  =========
+
+``chgtol=1e-17`` also ran the two ff, -20 C cases through, at 314 s and 292 s.
+The costs of the other settings tried are in whole-circuit-step-bursts.rst.

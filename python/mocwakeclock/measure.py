@@ -10,6 +10,9 @@ import numpy as np
 MIN_SWING = 0.1
 HYSTERESIS = 0.05
 SETTLE_LIMIT_PCT = 0.02
+EVENT_BEFORE = 50e-9
+EVENT_AFTER = 150e-9
+CPU_MARK = "elapsed time since last call (seconds) ="
 
 
 class MeasureError(Exception):
@@ -218,6 +221,73 @@ def measure_osc(wave, clock, chop=None, threshold=None, periods=2):
     ] + proof
 
 
+def event_steps(wave, edges):
+    """Largest count of accepted time points around one clock edge."""
+    time = wave.time
+    counts = [int(np.count_nonzero((time > edge - EVENT_BEFORE) & (time < edge + EVENT_AFTER)))
+              for edge in edges]
+    return max(counts)
+
+
+def log_lines(path):
+    try:
+        return open(path, encoding="utf-8", errors="replace").read().splitlines()
+    except OSError as exc:
+        raise MeasureError(f"{path}: cannot read the simulator log ({exc.strerror})") from None
+
+
+def log_values(path, mark):
+    """Numbers after 'mark =' on the lines of an ngspice log that start with mark."""
+    values = [line.split("=", 1)[1].strip() for line in log_lines(path) if line.strip().startswith(mark)]
+    try:
+        return [float(value) for value in values]
+    except ValueError:
+        raise MeasureError(f"{path}: unreadable value after {mark!r}: {values}") from None
+
+
+def read_cpu_seconds(path, runs=1):
+    """CPU seconds of the transients, from the rusage line that follows each in an ngspice log.
+
+    The deck calls rusage before each transient, which resets the count and prints nothing.
+    """
+    values = log_values(path, CPU_MARK)
+    if len(values) != runs:
+        raise MeasureError(f"{path}: {len(values)} rusage lines where {runs} follow the transients")
+    return sum(values)
+
+
+def read_points(path, runs=1):
+    """Accepted and rejected time points of the transients, from rusage all after each."""
+    counts = []
+    for kind in ("Accepted timepoints", "Rejected timepoints"):
+        values = log_values(path, kind)
+        if len(values) != runs:
+            raise MeasureError(f"{path}: {len(values)} lines of {kind.lower()} where {runs} are needed")
+        counts.append(int(sum(values)))
+    return counts
+
+
+def run_cost(log, sim_us, runs=1):
+    """CPU time and time points of the transients of a deck, from its log."""
+    cpu = read_cpu_seconds(log, runs)
+    accepted, rejected = read_points(log, runs)
+    return [
+        ("cpu_s", cpu),
+        ("sim_us", sim_us),
+        ("cpu_s_per_us", cpu / sim_us),
+        ("accepted_points", accepted),
+        ("rejected_points", rejected),
+    ]
+
+
+def measure_cost(wave, clock, log, threshold=None, periods=2):
+    """Time steps and CPU time of a run, and the steps of its busiest judged switching event."""
+    rising, falling = clock_edges(wave, clock, threshold)
+    edges = np.sort(np.concatenate([rising, falling]))[-2 * periods - 1:]
+    span_us = 1e6 * float(wave.time[-1] - wave.time[0])
+    return [("steps", wave.time.size), ("event_steps", event_steps(wave, edges))] + run_cost(log, span_us)
+
+
 def measure_push(waves, supplies, nominal, clock, periods=3):
     if len(waves) != len(supplies):
         raise MeasureError(f"{len(waves)} waveforms for {len(supplies)} supplies")
@@ -286,6 +356,51 @@ def measure_wake(wave, clock, enable, tolerance=0.5, settled=3):
     ] + proof
 
 
+def measure_wakes(waves, labels, clock, enable, tolerance=0.5, settled=3):
+    """Wake-up of several records, one a trim code: the slowest, and each by its label."""
+    if len(waves) != len(labels):
+        raise MeasureError(f"{len(waves)} waveforms for {len(labels)} labels")
+    if len(set(labels)) != len(labels):
+        raise MeasureError(f"labels repeat a name: {labels}")
+    each = {label: dict(measure_wake(wave, clock, enable, tolerance, settled))
+            for wave, label in zip(waves, labels)}
+    slowest = max(labels, key=lambda label: each[label]["settle_us"])
+    figures = [("settle_us", each[slowest]["settle_us"]),
+               ("settle_spread_pct", max(one["settle_spread_pct"] for one in each.values())),
+               ("settle_periods", settled)]
+    for label in labels:
+        figures += [(f"settle_{label}_us", each[label]["settle_us"]),
+                    (f"settled_period_{label}_us", each[label]["settled_period_us"])]
+    return figures
+
+
+def measure_power(wave, clock, currents, supplies, names, periods=2):
+    """Mean power of each supply over the last full clock periods, shown settled."""
+    if not len(currents) == len(supplies) == len(names):
+        raise MeasureError(
+            f"{len(currents)} currents, {len(supplies)} supplies and {len(names)} names given")
+    time = wave.time
+    rising, _ = clock_edges(wave, clock)
+    if rising.size < periods + 1:
+        raise MeasureError(
+            f"{wave.path}: truncated waveform, {max(rising.size - 1, 0)} complete clock periods "
+            f"where {periods} are needed")
+    edges = rising[-periods - 1:]
+    proof = prove_settled(wave.path, np.diff(edges))
+
+    # P = (1/T) integral of v(t) i(t) dt over whole periods
+    grid = np.linspace(edges[0], edges[-1], 20001)
+    figures = []
+    total = 0.0
+    for current, supply, name in zip(currents, supplies, names):
+        power = np.interp(grid, time, wave.column(supply)) * np.interp(grid, time, wave.column(current))
+        energy = float(np.sum(0.5 * (power[1:] + power[:-1]) * np.diff(grid)))
+        mean_uw = 1e6 * energy / float(grid[-1] - grid[0])
+        figures.append((f"{name}_uw", mean_uw))
+        total += mean_uw
+    return [("active_uw", total)] + figures + proof
+
+
 def print_figures(figures, digits=7):
     for name, value in figures:
         print(f"{name} = {value:.{digits}g}")
@@ -332,6 +447,7 @@ def build_parser():
     osc.add_argument("--chop")
     osc.add_argument("--threshold", type=finite_float, help="clock threshold in V (default: mid-swing)")
     osc.add_argument("--periods", type=positive_int, default=2, help="full periods judged, at least 2")
+    osc.add_argument("--log", help="ngspice log with rusage lines around the transient, for the run's cost")
 
     push = commands.add_parser("push", help="frequency change over the analog supply")
     push.add_argument("files", nargs="+", help="one waveform a supply, in the order of --supplies")
@@ -341,12 +457,28 @@ def build_parser():
     push.add_argument("--periods", type=positive_int, default=3, help="full periods judged, at least 2")
 
     wake = commands.add_parser("wake", help="settling time after power-down release")
-    wake.add_argument("file")
+    wake.add_argument("files", nargs="+", help="one waveform a trim code, in the order of --labels")
+    wake.add_argument("--labels", nargs="+", help="figure name of each waveform, with more than one")
     wake.add_argument("--clock", required=True)
     wake.add_argument("--enable", required=True)
     wake.add_argument("--tolerance", type=positive_float, default=0.5, help="percent")
     wake.add_argument("--settled", type=positive_int, default=3,
                       help="full periods at the end of the record that prove it settled")
+
+    power = commands.add_parser("power", help="mean supply power over settled clock periods")
+    power.add_argument("file")
+    power.add_argument("--clock", required=True)
+    power.add_argument("--current", action="append", required=True,
+                       help="supply current column, positive into the circuit; once a supply")
+    power.add_argument("--supply", action="append", required=True, help="supply voltage column")
+    power.add_argument("--name", action="append", required=True, help="figure name of the supply")
+    power.add_argument("--periods", type=positive_int, default=2, help="full periods judged, at least 2")
+    power.add_argument("--log", help="ngspice log with rusage lines around the transient, for the run's cost")
+
+    cost = commands.add_parser("cost", help="CPU time and time points of a deck's transients")
+    cost.add_argument("log")
+    cost.add_argument("--sim-us", type=positive_float, required=True, help="simulated time of all transients")
+    cost.add_argument("--runs", type=positive_int, default=1, help="transients in the log")
     return parser
 
 
@@ -356,12 +488,29 @@ def main(argv=None):
         if options.command == "osc":
             wave = read_wave(resolve(options.file))
             figures = measure_osc(wave, options.clock, options.chop, options.threshold, options.periods)
+            if options.log:
+                figures += measure_cost(wave, options.clock, resolve(options.log), options.threshold,
+                                        options.periods)
         elif options.command == "push":
             waves = [read_wave(resolve(name)) for name in options.files]
             figures = measure_push(waves, options.supplies, options.nominal, options.clock, options.periods)
-        else:
+        elif options.command == "power":
             wave = read_wave(resolve(options.file))
+            figures = measure_power(wave, options.clock, options.current, options.supply, options.name,
+                                    options.periods)
+            if options.log:
+                figures += measure_cost(wave, options.clock, resolve(options.log), periods=options.periods)
+        elif options.command == "cost":
+            figures = run_cost(resolve(options.log), options.sim_us, options.runs)
+        elif len(options.files) == 1 and not options.labels:
+            wave = read_wave(resolve(options.files[0]))
             figures = measure_wake(wave, options.clock, options.enable, options.tolerance, options.settled)
+        else:
+            if not options.labels:
+                raise UsageError(f"{len(options.files)} waveforms need --labels, one each")
+            waves = [read_wave(resolve(name)) for name in options.files]
+            figures = measure_wakes(waves, options.labels, options.clock, options.enable,
+                                    options.tolerance, options.settled)
     except UsageError as exc:
         print(f"error: {exc}", file=sys.stderr)
         return 2

@@ -6,20 +6,28 @@ import math
 import os
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
 from . import measure
-from .spicerun import ROOT, Session, SimulationError
+from .spicerun import ROOT, Session, SimulationError, period_us, report
 
 TARGET_KHZ = 100.0
 TRIM_TEMP = 27.0
 MID_CODE = 32
 RANGE_CODES = [0, 31, 32, 63]
+SCAN_CHUNKS = 16
 SWEEP_TEMPS = [-20.0, 0.0, 27.0, 55.0, 85.0]
 CURVE = os.path.join(ROOT, "data", "ftemp_typical.json")
 GENERATOR = "python3 -m mocwakeclock.trim publish"
 CONDITION = re.compile(r"^ftemp at corner (\S+), process (\S+), VDDA (\S+) V, VDDD (\S+) V, seed ?(\S*)$")
+SEARCH_STEPS = 6
+
+# The ftemp search starts at the code nearest 100 kHz on the typical schematic
+# (trim at tt), so that a part near typical settles on one code only.
+START_CODE = 28
+QUARTER_STEP = 0.25
 
 # Trim step over f(32): 2 I1 split into 71 units, against 3 I1 + 36 units at code 32
 DESIGN_STEP = (2.0 / 71.0) / (3.0 + 72.0 / 71.0)
@@ -31,6 +39,22 @@ def error_pct(freq_khz):
 
 def clip_code(code):
     return min(63, max(0, int(round(code))))
+
+
+def local_step(known, code):
+    """Step over frequency near code, from the two measured codes nearest it, else the designed step."""
+    codes = sorted(known, key=lambda other: (abs(other - code), other))
+    if len(codes) >= 2 and codes[0] != codes[1] and known[codes[0]] != known[codes[1]]:
+        low, high = sorted(codes[:2])
+        step = (known[high] / known[low] - 1.0) / (high - low)
+        if step > 0:
+            return step
+    return DESIGN_STEP
+
+
+def target_offset(known, code):
+    """Codes from code to the target, from its frequency and the local step."""
+    return (TARGET_KHZ / known[code] - 1.0) / local_step(known, code)
 
 
 def estimate_code(known):
@@ -52,27 +76,49 @@ def estimate_code(known):
     return min(codes, key=lambda code: (error_pct(known[code]), code))
 
 
-def search(session, label, known):
-    """Try the estimate and both its neighbours; return (best code, estimate, bracketed)."""
-    guess = estimate_code({code: figures["freq_khz"] for code, figures in known.items()})
-    codes = [code for code in (guess - 1, guess, guess + 1) if 0 <= code <= 63]
-    missing = [code for code in codes if code not in known]
-    if missing:
-        found = session.run(label, [(code, TRIM_TEMP) for code in missing])
-        known.update(zip(missing, found))
-    freqs = [known[code]["freq_khz"] for code in codes]
-    best = min(codes, key=lambda code: (error_pct(known[code]["freq_khz"]), code))
-    bracketed = min(freqs) <= TARGET_KHZ <= max(freqs)
-    if not bracketed:
-        print(f"{label}: {TARGET_KHZ:g} kHz lies outside the codes tried ({codes[0]} to {codes[-1]}, "
-              f"{min(freqs):.4f} to {max(freqs):.4f} kHz), so a better code may exist", flush=True)
-    return best, guess, bracketed
+def step_to(run, code):
+    """Step a settled run to code and judge it after its first full period."""
+    at = run.step_code(code)
+    figures = run.settle(since_us=at, code=code, discard_first=True)
+    report(run.name, code, run.temp, figures)
+    return figures
 
 
-def settle_figures(runs):
+def search(run, known, label):
+    """Step from the estimate towards the target; return (best code, estimate, bracketed, confirmed).
+
+    The search ends where the target lies within a quarter step of a measured
+    code, or between two neighbouring measured codes."""
+    freqs = lambda: {code: figures["freq_khz"] for code, figures in known.items()}
+    guess = estimate_code(freqs())
+    code = guess
+    for _ in range(SEARCH_STEPS):
+        if code not in known:
+            known[code] = step_to(run, code)
+        offset = target_offset(freqs(), code)
+        if abs(offset) <= QUARTER_STEP:
+            print(f"{label}: {TARGET_KHZ:g} kHz lies {offset:+.2f} step from code {code}", flush=True)
+            return code, guess, int(False), int(True)
+        neighbour = code + (1 if offset > 0 else -1)
+        if not 0 <= neighbour <= 63:
+            print(f"{label}: {TARGET_KHZ:g} kHz lies beyond code {code}, the end of the range", flush=True)
+            return code, guess, int(False), int(False)
+        if neighbour not in known:
+            known[neighbour] = step_to(run, neighbour)
+        pair = sorted([known[code]["freq_khz"], known[neighbour]["freq_khz"]])
+        if pair[0] <= TARGET_KHZ <= pair[1]:
+            best = min((code, neighbour), key=lambda one: (error_pct(known[one]["freq_khz"]), one))
+            print(f"{label}: {TARGET_KHZ:g} kHz lies between codes {min(code, neighbour)} and "
+                  f"{max(code, neighbour)}", flush=True)
+            return best, guess, int(True), int(False)
+        code = neighbour
+    raise SimulationError(f"{label}: no code brackets {TARGET_KHZ:g} kHz after {SEARCH_STEPS} steps")
+
+
+def settle_figures(runs, session):
     return [("settle_spread_pct", max(figures["settle_spread_pct"] for figures in runs)),
             ("settle_periods", min(figures["settle_periods"] for figures in runs)),
-            ("runs", len(runs))]
+            ("codes", len(runs))] + session.cost_figures()
 
 
 def corner_line(bench):
@@ -100,21 +146,26 @@ def command_trim(args, session=None):
     session = session or Session("trim")
     print(corner_line("trim"), flush=True)
 
-    # Measure the range codes
-    found = session.run("trim range", [(code, TRIM_TEMP) for code in RANGE_CODES])
-    known = dict(zip(RANGE_CODES, found))
+    # Measure the range codes in one run, from code 0 up
+    run = session.start("trim range and search, cosim sequencer", "cosim", RANGE_CODES[0], TRIM_TEMP)
+    known = {RANGE_CODES[0]: run.settle()}
+    report(run.name, RANGE_CODES[0], TRIM_TEMP, known[RANGE_CODES[0]])
+    for code in RANGE_CODES[1:]:
+        known[code] = step_to(run, code)
     ranges = trim_figures({code: known[code]["freq_khz"] for code in RANGE_CODES})
 
-    # Search around the estimate
-    code, guess, bracketed = search(session, "trim search", known)
+    # Search from the estimate in the same run
+    code, guess, bracketed, confirmed = search(run, known, "trim search")
+    run.finish()
     freq = known[code]["freq_khz"]
     return [
         ("error_pct", error_pct(freq)),
         ("code", code),
         ("freq_khz", freq),
         ("estimate", guess),
-        ("bracketed", int(bracketed)),
-    ] + ranges + settle_figures(list(known.values()))
+        ("bracketed", bracketed),
+        ("quarter_step", confirmed),
+    ] + ranges + settle_figures(list(known.values()), session)
 
 
 # Scan of every code
@@ -135,10 +186,55 @@ def scan_figures(freqs):
     ]
 
 
+def netlist_kind(path):
+    """How the netlist that signoff wrote holds mobcore: extracted layout or schematic."""
+    try:
+        with open(path) as handle:
+            for line in handle:
+                if line.startswith("* mobcore"):
+                    return "extracted by Magic" if "extracted" in line else "schematic"
+    except OSError as error:
+        raise SimulationError(f"cannot read the netlist {path}: {error.strerror}") from None
+    raise SimulationError(f"{path} names no mobcore")
+
+
+def split_codes(codes, count):
+    """Contiguous chunks of nearly equal size, in order."""
+    codes = list(codes)
+    count = max(1, min(count, len(codes)))
+    size, extra = divmod(len(codes), count)
+    chunks, first = [], 0
+    for index in range(count):
+        last = first + size + (1 if index < extra else 0)
+        chunks.append(codes[first:last])
+        first = last
+    return chunks
+
+
+def scan_chunk(session, chunk):
+    run = session.start(f"scan of codes {chunk[0]} to {chunk[-1]}, cosim sequencer", "cosim", chunk[0], TRIM_TEMP)
+    found = [run.settle()]
+    report(run.name, chunk[0], TRIM_TEMP, found[0])
+    found += [step_to(run, code) for code in chunk[1:]]
+    run.finish()
+    return found
+
+
 def command_scan(args, session=None):
-    session = session or Session("scan", workers=os.cpu_count() or 1)
+    session = session or Session("scan")
     print(corner_line("scan"), flush=True)
-    found = session.run("scan", [(code, TRIM_TEMP) for code in range(64)])
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not netlist:
+        raise SimulationError("not run by signoff: SIGNOFF_NETLIST unset")
+    print(f"scan: mobcore {netlist_kind(netlist)}", flush=True)
+
+    # Step each chunk of codes through one run, the chunks side by side
+    chunks = split_codes(range(64), SCAN_CHUNKS)
+    with ThreadPoolExecutor(len(chunks)) as pool:
+        found = [figures for part in pool.map(lambda chunk: scan_chunk(session, chunk), chunks)
+                 for figures in part]
+    if len(found) != 64:
+        raise SimulationError(f"scan measured {len(found)} codes, not 64")
     freqs = {code: figures["freq_khz"] for code, figures in enumerate(found)}
     steps, figures = scan_figures(freqs)
 
@@ -147,7 +243,11 @@ def command_scan(args, session=None):
     for code in range(64):
         step = f"{steps[code]:+.4f}" if code < 63 else ""
         print(f"scan: {code:2d} {freqs[code]:10.4f} {step}")
-    return figures + settle_figures(found)
+    first = [figures["first_period_error_pct"] for figures in found
+             if math.isfinite(figures.get("first_period_error_pct", math.nan))]
+    if first:
+        figures.append(("first_period_error_max_pct", max(first)))
+    return figures + settle_figures(found, session)
 
 
 # Published curve: ln(f / f27) = alpha x + curvature x^2, x = ln(T / 300.15 K)
@@ -218,21 +318,30 @@ def command_ftemp(args, session=None):
     session = session or Session("ftemp")
     print(corner_line("ftemp"), flush=True)
 
-    # Trim at 27 C at the corner's own supplies
-    known = dict(zip([MID_CODE], session.run("ftemp mid", [(MID_CODE, TRIM_TEMP)])))
-    code, guess, bracketed = search(session, "ftemp search", known)
+    # Trim at 27 C at the corner's own supplies, in one run
+    run = session.start("ftemp trim, cosim sequencer", "cosim", START_CODE, TRIM_TEMP)
+    known = {START_CODE: run.settle()}
+    report(run.name, START_CODE, TRIM_TEMP, known[START_CODE])
+    code, guess, bracketed, confirmed = search(run, known, "ftemp search")
+    run.finish()
 
-    # Sweep the temperature at that code
-    others = [temp for temp in SWEEP_TEMPS if temp != TRIM_TEMP]
-    found = dict(zip(others, session.run("ftemp sweep", [(code, temp) for temp in others])))
-    found[TRIM_TEMP] = known[code]
+    # Sweep the temperature at that code, one run each
+    found = {TRIM_TEMP: known[code]}
+    for temp in SWEEP_TEMPS:
+        if temp == TRIM_TEMP:
+            continue
+        run = session.start("ftemp sweep, cosim sequencer", "cosim", code, temp)
+        found[temp] = run.settle()
+        report(run.name, code, temp, found[temp])
+        run.finish()
     freqs = [found[temp]["freq_khz"] for temp in SWEEP_TEMPS]
 
     # Print the sweep first, so that publish can read it
-    figures = [("code", code), ("estimate", guess), ("bracketed", int(bracketed)),
+    figures = [("code", code), ("estimate", guess), ("bracketed", bracketed), ("quarter_step", confirmed),
                ("trim_error_pct", error_pct(found[TRIM_TEMP]["freq_khz"]))]
     figures += [(temp_name("freq", temp, "khz"), freq) for temp, freq in zip(SWEEP_TEMPS, freqs)]
-    figures += settle_figures(list(known.values()) + [found[temp] for temp in others])
+    figures += settle_figures(list(known.values()) + [found[temp] for temp in SWEEP_TEMPS
+                                                      if temp != TRIM_TEMP], session)
     measure.print_figures(figures, digits=7)
     if curve is None:
         return []
@@ -274,13 +383,16 @@ def command_publish(args):
         raise SimulationError(f"{args.log} is an ftemp run at corner {corner}, process {process}; "
                               f"the published curve is fitted at tt only")
     curve = fit_curve(SWEEP_TEMPS, freqs)
+
+    # The run's netlist lies beside its log
+    kind = netlist_kind(os.path.join(os.path.dirname(os.path.abspath(args.log)), "cells.spice"))
     record = {
         "law": "ln(f/f27) = alpha x + curvature x^2, x = ln(T/300.15 K)",
         "alpha": curve["alpha"],
         "curvature": curve["curvature"],
         "generator": GENERATOR,
         "run": f"bench ftemp, corner {corner}, VDDA {vdda} V, VDDD {vddd} V, seed {seed or 'none'}, "
-               f"netlist: schematic",
+               f"netlist: mobcore {kind}, other blocks schematic, sequencer in Icarus co-simulation",
         "log": os.path.relpath(os.path.abspath(args.log), ROOT),
         "code": code,
         "temps_c": SWEEP_TEMPS,
