@@ -1,12 +1,21 @@
 Design review
 =============
 
-The plan was reviewed before design work against the specification, and a second
-set of cases was read against the plan afterwards. Every case below was worked
-out from the plan, and the run named in the last column is the one that shows it. Status
-is that of this tree, with mobcore simulated from its extracted layout and the
-other blocks from their schematics. Figures quoted in other documents
-name their bench and corner.
+The plan was reviewed against the specification before design work (R1 to
+R11), a second set of cases was read against the plan (cases 1 to 3), and the
+landed circuit, its benches and the plan's simulation budget were reviewed
+twice more (L1 to L13, C1 to C5). For the R and numbered cases the plan and
+the cell netlists were read. For the L and C cases the benches named in the
+last column were also run. The last column gives, for each case, the run that
+shows its status in this tree, or says that no run shows it.
+
+Unless a row says otherwise, "the sign-off" is ``signoff run -j 8
+signoff/mocwakeclock.toml`` of this tree on 2026-12-24, with every block
+simulated from its schematic and the sequencer in Icarus co-simulation in the
+long command benches. The drawn core is judged alone in ``signoff/mobcore.toml``.
+Rows that quote ``refdc`` or ``refmatch`` cite a run of
+``reference/reference.toml`` on an earlier tree with the same reference cells,
+which CI does not run.
 
 Review of the plan
 ------------------
@@ -29,17 +38,17 @@ Review of the plan
      - Minimum-width binary bits lose width, so the bit weights and the range are wrong.
      - blocks trim_accuracy
      - Every trim bit is a count of one 2u/5u cascode unit splitting the drain current of two M1 stacks (71 units, 4 always to the capacitor, 4 always to DUMP).
-     - ``trim`` measures codes 0, 31, 32 and 63 at every corner on settled periods. ``make scan`` at tt on the extracted core (doc/trim-scan.rst): monotonic, -22.69 % to +21.34 % of f(32), every step between 0.490 % (31 to 32) and 0.769 % (3 to 4).
+     - ``trim`` measures codes 0, 31, 32 and 63 at every corner on settled periods: -22.40 to -22.30 % and +21.30 to +21.49 % of f(32), carry 31 to 32 of 0.60 to 0.64 % in the sign-off. doc/trim-scan.rst holds a scan of an earlier tree (``trim-scan`` in signoff/pending).
    * - R3
      - Gate-switched trim bits share charge with VG on a code change.
      - degrades trim
      - Trim gates never move. Drains are steered in ``trimsw`` and the code is taken at a falling CMP edge.
-     - ``tests/seq/sequencer_tb.sv`` checks the code timing. ``codestep`` steps the code 31 to 32 mid-run at tt and fast: at tt VG moves 0.24 mV and the frequency 0.456 %.
+     - ``tests/seq/sequencer_tb.sv`` checks the code timing. ``codestep`` steps the code 31 to 32 mid-run at tt and fast: VG moves 0.036 and 0.048 mV, and the first full period after the step is within 0.0005 % of the settled one (the sign-off).
    * - R4
      - A dump node at VDDA makes the shared charge follow the supply.
      - blocks supply_pushing
      - DUMP is one NMOS diode fed from eight bias units, near 1 V and not tied to VDDA.
-     - ``push`` at every corner from settled periods, on the extracted DA and DB (15 fF each). 0.070 % at tt since L1 was fixed.
+     - ``push`` at every corner from settled periods: 0.066, 0.048 and 0.050 % at tt, slow and fast (the sign-off).
    * - R5
      - Unequal P1 and P3 drain voltages move I1 through the loop factor.
      - blocks supply_pushing
@@ -49,7 +58,7 @@ Review of the plan
      - VG slews from ground at wake, and the loop's right-half-plane zero threatens stability at the fast corner.
      - blocks wakeup
      - The loop amplifier has its own bias that does not depend on the loop, and D3 is held at ground in power-down and while VG is below threshold.
-     - ``loop`` (54 to 67 degrees at tt, slow and fast), ``start`` and ``wake`` at every corner (code 31: 24.8 us at tt in the clean-clone sign-off of commit 7dea80a; codes 0 and 63: 30.5 us at tt, ``signoff sim``, mobcore extracted). VG is preset at wake (L6).
+     - ``loop`` (58.9, 61.7 and 54.8 degrees at tt, slow and fast), ``start`` and ``wake`` at every corner: within 0.5 % 29.8, 30.1 and 33.6 us after PD falls, the slower of codes 0 and 63 (the sign-off). VG is preset at wake (L6).
    * - R7
      - A pure power law pinned at 27 C misses the trimmed curve by about 2% at both ends.
      - blocks both 2% rows
@@ -68,8 +77,8 @@ Review of the plan
    * - R10
      - About 150 whole-circuit runs at minutes each exceed the CI time.
      - degrades margin
-     - One ngspice session per trim search and sweep, one period measured where the bench allows.
-     - A whole-circuit run costs about 3 s of CPU a simulated microsecond at tt, so one settled run of about 67 us takes 3.5 minutes, above the one-minute aim (doc/failures/whole-circuit-step-bursts.rst). Open.
+     - The long benches run the sequencer in Icarus co-simulation, VG is preset at wake, every run ends once two periods agree within 0.02 %, and a trim search steps its codes inside one run.
+     - The sign-off made 89 whole-circuit runs, 6,426 simulated microseconds, in 427 CPU-minutes, and took 62.7 minutes and 457 CPU-minutes on 8 cores (doc/simulation-cost.rst). Open, listed as ``ci-time`` in signoff/pending.
    * - R11
      - Two crossings a period make 0.8 mV of comparator noise into 28 ns of jitter.
      - stretch row
@@ -90,7 +99,7 @@ Second review
    * - 1
      - A 3 nA trim bit made as a 1.6 mm channel cannot fill within the wake-up time.
      - The low bits are counts of short cascode units that split the current of a 40 um stack, so no device is longer than 40 um.
-     - ``wake`` runs at codes 0 and 63, the second with every trim bit set: the period is settled within 0.5 % 30.5, 30.8 and 18.8 us after PD falls at code 0 and 21.5, 23.3 and 33.9 us at code 63 at tt, slow and fast (``signoff sim``, mobcore extracted, other blocks schematic).
+     - ``wake`` runs at codes 0 and 63, the second with every trim bit set: the period is within 0.5 % 29.8, 30.1 and 18.4 us after PD falls at code 0 and 21.2, 22.9 and 33.6 us at code 63 at tt, slow and fast (the sign-off).
    * - 2
      - Supplies rising with PD low leave the sequencer unreset.
      - The host must hold PD high while the supplies ramp, which is the only reset, and the port table says so.
@@ -121,12 +130,12 @@ and its status in this tree.
      - M1's drain is P1's diode node, so it follows VDDA, and I_A moves -0.56% over 1.4 to 1.6 V at tt.
      - blocks supply_pushing
      - M1, MA and MB are cascoded, with gates on VC from a replica branch, so their drains sit near 0.36 V at every supply, corner and code.
-     - ``refdc`` (signoff/reference.toml): I_A moves 0.056, 0.060 and 0.047 % over 1.4 to 1.6 V at tt, slow and fast. ``push`` on the extracted core, from settled periods, in the clean-clone sign-off of commit 7dea80a: 0.058, 0.093 and 0.037 % at tt, slow and fast. Fixed.
+     - ``refdc`` (reference/reference.toml, earlier tree): I_A moves 0.056, 0.060 and 0.047 % over 1.4 to 1.6 V at tt, slow and fast. ``push`` from settled periods in the sign-off: 0.066, 0.048 and 0.050 % at tt, slow and fast. Fixed.
    * - L2
      - The op-amp load and P1:P3 give 4.4 mV and 1.6 mV sigma of offset, so two sigma moves I_A by 21% and 13%.
      - blocks trimmed_tempco_mismatch
      - P1:P3 5.5u/10u, op-amp pair 20u/3u with a 5 x 4u/10u load, M1 and M3 as eight and six 3.2u/10u units, with the sums in the cell comments.
-     - ``refmatch`` over the ten fixed-seed samples at tt: I_A spread 3.985 % sigma/mean, drift 0.344 %, op-amp offset 0.746 mV sigma (0.29 mV from the load). Met by the draw and with little margin (doc/failures/reference-mismatch-spread.rst); ``ftemp`` over the ten samples in the clean-clone sign-off of commit 7dea80a (mobcore extracted): largest departure from the published curve 0.076 to 0.477 %. Met.
+     - ``refmatch`` over the ten fixed-seed samples at tt: I_A spread 3.985 % sigma/mean, drift 0.344 %, op-amp offset 0.746 mV sigma (0.29 mV from the load). Met by the draw and with little margin (doc/failures/reference-mismatch-spread.rst); ``ftemp`` over the ten samples in the sign-off: largest departure from the published curve 0.18 to 0.55 %. Met.
    * - L3
      - trim, push and ftemp measured periods of the start-up transient.
      - blocks four rows
@@ -135,8 +144,8 @@ and its status in this tree.
    * - L4
      - A whole-circuit run took 338 s for 42 us at tt, with about 1,200 steps at every switching event from the 24-cell delay chain.
      - blocks the mismatch row in CI
-     - The sequencer orders its switches from the multiplexer and steering levels sensed back after the level shifters, with no delay chain, and holds the trim code in latches (31 cells instead of 67).
-     - The delay chain is gone, but an event still takes about 680 steps, a chain of about 50 transitions through three shifter round trips, and looser tolerances stop with NaN (doc/failures/whole-circuit-step-bursts.rst). ``osc`` prints its steps, the steps of its busiest event and its CPU time: 14,277 steps and 3.1 s a simulated microsecond at tt with the 10 ns step limit on an idle machine; at slow 22,993 steps, 743 at the busiest event and 5.3 s a simulated microsecond with seven other simulations running (``osc`` at slow, ``signoff sim``, mobcore extracted). The aims of 200 steps an event and 1.5 s a microsecond at slow are missed, and so is CI's time (doc/failures/ci-oversubscription.rst). The tree of commit cca5abd ran past the 7,200 s limit of CI (doc/failures/ci-time-limit.rst). The small configurations now run on one core beside the whole circuit on seven, the trim searches step the codes of a search inside one run (``trim`` four runs instead of six or seven, ``ftemp`` six instead of seven or eight), and ``osc``, ``push`` and ``power`` end their records by temperature (66.7 us at 27 C instead of 90 us). Tried and not kept: the default ``chgtol`` of 1e-14 with the 10 ns step limit (``osc`` at tt, mobcore extracted) took 137 steps a microsecond against 234, and stopped at 24.9 us with ``Timestep too small`` at node VR; twice the amplifier's bias currents raised the loop's crossover from 39.6 to 63.3 kHz at tt and took its phase margin from 58.9 to 48.6 degrees (``loop`` at tt, schematic), too little margin left for fast, so the loop's settling time stays. Open.
+     - The sequencer orders its switches from the multiplexer and steering levels sensed back after the level shifters, with no delay chain, and holds the trim code in latches (31 cells instead of 67). The long benches run it in co-simulation (L11).
+     - The delay chain is gone, but an event still takes 640 to 740 steps. ``osc`` at slow: 738 steps and 6.93 s a simulated microsecond with the transistor sequencer, 684 steps and 4.34 s in co-simulation (``signoff sim``, eight to ten simulations at once). Open, listed as ``simulation-cost`` in signoff/pending.
    * - L5
      - ftemp judged three temperatures only, with the curve pinned at two of them, and never tried the trim code's neighbours.
      - blocks both 2% rows
@@ -146,7 +155,7 @@ and its status in this tree.
      - VG is pulled to ground in power-down and overshoots 27 to 30% at wake.
      - degrades wakeup
      - VG, VC and D1 are preset by switches at the rails while a detector on VG shows it below its operating level.
-     - ``refwake``: VG peaks 4.3, 0.9 and 8.7 % over its final value at tt, slow and fast. ``wake`` on the extracted core at codes 0 and 63: VG peaks 5.3 and 5.1 % over its final value at tt, 1.1 and 1.1 % at slow, 10.1 and 10.8 % at fast, and the period is settled within 0.5 % 18.8 to 33.9 us after PD falls (``signoff sim``, tt, slow, fast). Fixed.
+     - ``refwake``: VG peaks 4.3, 0.9 and 8.7 % over its final value at tt, slow and fast. ``wake`` at codes 0 and 63 in the sign-off: VG peaks 5.1 and 5.0 % over its final value at tt, 1.0 and 1.0 % at slow, 10.1 and 10.9 % at fast, and the period is within 0.5 % 18.4 to 33.6 us after PD falls. Fixed.
    * - L7
      - The wake-up measurement took its settled period from an unproven record end and reported the start of the first in-tolerance period.
      - blocks wakeup
@@ -156,7 +165,7 @@ and its status in this tree.
      - The sequencer's 67 cells leaked 672 nA from VDDD in power-down at ff, 85 C.
      - degrades the power-down figure
      - 31 cells, no delay chain. The host's own buffers in the benches are on a supply of their own, so they are not counted.
-     - ``pd`` at fast with VDDD present, at 1.08 V and absent: 268 nA from VDDD with VDDD present, 24.6 nA from VDDA at VDDA 1.6 V with VDDD 1.08 V. Improved, reported.
+     - ``pd`` at fast with VDDD present, at 1.08 V and absent: 274 nA from VDDD with VDDD present, 24.7 nA from VDDA at VDDA 1.6 V with VDDD 1.08 V (``signoff sim``). Improved, reported (L13).
    * - L9
      - A cascode biased from DUMP leaves M1 an 87 mV window at ss, -20 C, 1.4 V and moves 180 mV with the code.
      - blocks supply_pushing at slow
@@ -167,3 +176,56 @@ and its status in this tree.
      - would break loop_stability
      - Op-amp at 0.75 mV sigma with 0.29 mV from the load, Miller capacitor 4.5 pF.
      - ``loop`` at 1.4 and 1.6 V: 58.2 to 64.3 degrees at tt, 61.2 to 67.1 at slow, 54.0 to 60.6 at fast (ff, 85 C). Fixed.
+   * - L11
+     - A whole-circuit run costs about 4 s of CPU a simulated microsecond, 71 % of its steps in bursts of about 600 at each half-period event, and the clean-clone sign-off took 84.6 minutes and 635 CPU-minutes on 8 cores.
+     - blocks CI
+     - Sequencer in Icarus co-simulation in ``trim``, ``ftemp``, ``push``, ``wake`` and ``codestep``, with kit cells at its boundary and bridge delays from the transistor runs. VG preset at wake. Runs end on their settled proof. Every whole-circuit bench prints its CPU time, simulated time and accepted and rejected time points, and CI prints its wall and CPU time.
+     - The sign-off took 62.7 minutes and 457 CPU-minutes. ``wake`` at slow costs 3.81 and 5.55 s a simulated microsecond at codes 0 and 63 with 685 and 686 steps at its busiest event, against 1.5 s and 200 steps (doc/simulation-cost.rst). Improved, open (``ci-time``, ``simulation-cost``).
+   * - L12
+     - The untrimmed spread over the mismatch samples was 11 % sigma of f(32), and sample 4 needed code 0 and still missed 100 kHz by 1.37 %.
+     - blocks trimmed_tempco_mismatch and trim yield
+     - The reference repair (L2, L10) for at most 4 % sigma of I_A.
+     - ``ftemp`` over the ten samples in the sign-off: the 27 C trim lands on codes 19 to 35, every sample within 0.052 to 0.352 % of 100 kHz, and trimmed_tempco_mismatch reads at most 0.551 %. The samples' frequencies at code 32 are not printed. Listed as ``l12`` in signoff/pending until a run prints them.
+   * - L13
+     - Each level shifter's VDDD-absent detector conducts at a low VDDD, so pd at ff, 85 C, VDDA 1.6 V, VDDD 1.08 V draws 24.6 nA from VDDA.
+     - degrades the power-down figure
+     - One shared detector, or one that stays off down to about 1.0 V. Not built yet.
+     - ``pd`` at fast (``signoff sim``): 24.7 nA from VDDA at VDDD 1.08 V, 1.18 nA at 1.32 V, 0.99 nA with VDDD absent. Open, listed as ``l13``.
+
+Review of the simulation budget
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Run and status
+   * - C1
+     - Icarus runs once a process, so a second transient in one ngspice session leaves the sequencer's outputs at zero.
+     - blocks supply_pushing
+     - Every co-simulated transient is its own ngspice process, ``push`` included, and a run whose log says that the simulation was already run or that the port counts mismatch fails (``FATAL`` in ``python/mocwakeclock/spicerun.py``, with tests).
+     - ``push`` at tt, slow and fast in the sign-off, three runs each: 0.066, 0.048 and 0.050 %. Fixed.
+   * - C2
+     - An XSPICE device cuts trtol to 1 for the whole circuit, about 50 % more CPU.
+     - blocks CI on 2 cores
+     - ``set xtrtol=7`` in every co-simulated run and in the boundary bench.
+     - ``osc`` at tt, slow and fast and every long-bench run of the sign-off. Fixed.
+   * - C3
+     - About 150 whole-circuit runs at the plan's 1.2 s a microsecond leave no margin in 180 CPU-minutes.
+     - threatens CI on 2 cores
+     - Equivalence run folded into ``osc``. The search stops where the estimate lands within a quarter step of the target, so most trims confirm their code in one run.
+     - The sign-off made 89 runs of 6,426 simulated microseconds, but at 3.7 to 4.1 s a microsecond. Open (``ci-time``).
+   * - C4
+     - Judging from 12 us after PD release is too early at the hot corners.
+     - blocks the fast-corner runs
+     - Every run is checked once a period from 12 us plus three estimated periods and ends only when two periods agree within 0.02 %, with a cap of 400 us.
+     - ``wake`` prints the time to 0.02 % agreement: 54.9 and 45.3 us at tt, 51.1 and 43.1 us at slow, 66.5 and 54.1 us at fast (codes 0 and 63). tt at 85 C was not run. Fixed.
+   * - C5
+     - A bridge edge into a kit buffer is the kind of source edge that made PSP return NaN.
+     - blocks CI whenever a run stops
+     - The ``boundary`` bench sends edges through bridge, buffer, level shifter, sense cell and inverter and back, and the sequencer's bridges keep 100 ps edges.
+     - ``boundary`` at tt, slow and fast: 965 edges each, none lost (row ``boundary_edges_lost``), and no co-simulated run of the sign-off stopped. Fixed.

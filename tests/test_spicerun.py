@@ -61,12 +61,16 @@ def test_deck_holds_the_code_on_the_sched_sources(bench):
     assert "d_cosim" not in deck and deck.endswith(".end\n")
 
 
-def test_cosim_deck_names_its_image_and_the_gate_delay_of_the_process(bench, monkeypatch):
+def test_cosim_deck_names_its_image_and_the_gate_delay_of_the_process(bench, monkeypatch, tmp_path):
     env = spicerun.environment()
     monkeypatch.setenv("SIGNOFF_PROCESS", "ss")
-    deck = spicerun.deck_text("osc_1", env, "cosim", 32, tpd="2u")
+    folder = tmp_path / "Run.Folder"
+    folder.mkdir()
+    deck = spicerun.deck_text("osc_1", env, "cosim", 32, tpd="2u", folder=str(folder))
     assert re.search(r"^XDUT .* CLK READY mocwakeclock_cosim$", deck, re.MULTILINE)
-    assert f'd_cosim simulation="ivlng" sim_args=["{spicerun.COSIM_IMAGE}" "+gate_ns=0.18"' in deck
+    assert 'd_cosim simulation="ivlng" sim_args=["./sequencer_cosim.vvp" "+gate_ns=0.18"' in deck
+    image = os.path.join(spicerun.ROOT, spicerun.COSIM_IMAGE)
+    assert (folder / "sequencer_cosim.vvp").read_bytes() == open(image, "rb").read()
     assert "tpd=2u" in deck and "cells/mocwakeclock.spice" not in deck
 
 

@@ -74,3 +74,14 @@ change one whole-circuit run costs about 2.1 times the CPU time that it cost on 
 earlier machine (``osc`` at tt, 90 us, schematic netlists: 587 s for 21,032
 steps, against about 13 ms a step before), so the whole sign-off would have
 taken about four hours there.
+
+Since then
+----------
+
+The long benches run the sequencer in co-simulation, VG is preset at wake, and
+every run ends as soon as two periods agree within 0.02 %, so a run is 47 to
+136 simulated microseconds instead of a fixed record. The reference at DC
+runs outside CI (``make reference``). The sign-off of this tree took 62.7
+minutes and 457 CPU-minutes on 8 cores, within CI's limit but above the 40
+minutes and 180 CPU-minutes aimed at (doc/simulation-cost.rst).
+

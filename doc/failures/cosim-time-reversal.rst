@@ -40,3 +40,13 @@ count the time-reversal lines of each run and print the count beside its CPU
 time. Their effect on the figures is bounded by the rows ``cosim_frequency``
 and ``cosim_duty``, which hold the co-simulated ``osc`` run against the
 transistor sequencer at tt, slow and fast.
+
+Image path in capitals
+----------------------
+
+The first clean-clone CI run of the co-simulated benches failed every
+co-simulated run at its first step with ``Unable to open input file`` and
+``mismatched XSPICE/co-simulator input counts: 10/0``. ngspice lowercases the
+strings of a ``.model`` line, and the clone's temporary folder had capitals in
+its name. Each run now copies the sequencer's image into its own run folder
+under a lowercase name and gives d_cosim that relative name.

@@ -70,3 +70,14 @@ event cost stays at about 680 steps and the run cost at about 3.1 s a simulated
 microsecond at tt. Each command bench now runs one ngspice at a time, because
 the sign-off reserves one core for each bench run, which keeps the machine from
 being oversubscribed but does not lower the CPU time.
+
+The long benches now run the sequencer in Icarus co-simulation, which takes
+its 31 cells out of the run. An event still takes 640 to 690 steps (``osc`` at
+tt, slow and fast in co-simulation, ``signoff sim``), against 650 to 740 with
+the transistor sequencer, because the level shifters, the sense cells, the
+comparator's recovery and the boundary buffers make the bursts. The step limit
+is 40 ns in co-simulation and 20 ns with the transistor sequencer
+(transistor-step-limit.rst). A co-simulated run costs 2.7 to 5.6 s of CPU a
+simulated microsecond, with eight to ten simulations at once on 8 cores
+(doc/simulation-cost.rst).
+

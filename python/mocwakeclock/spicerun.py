@@ -3,6 +3,7 @@
 import functools
 import os
 import re
+import shutil
 import subprocess
 import threading
 
@@ -127,7 +128,20 @@ def pwl_text(points):
     return " ".join(f"{time_ns:.4f}n {level:g}" for time_ns, level in points)
 
 
-def deck_text(title, env, top, code, tpd="200n"):
+def place_image(image, folder):
+    """Copy the co-simulation image into the run folder; the deck's name for it.
+
+    ngspice lowercases the strings of a .model line, so an absolute path with
+    capitals never reaches Icarus. The copy has a lowercase name in the folder
+    where ngspice runs."""
+    name = os.path.basename(image).lower()
+    staged = os.path.join(folder, f".{name}.{threading.get_ident()}")
+    shutil.copyfile(image, staged)
+    os.replace(staged, os.path.join(folder, name))
+    return f"./{name}"
+
+
+def deck_text(title, env, top, code, tpd="200n", folder=None):
     if top not in TOPS:
         raise SimulationError(f"unknown top {top!r}")
     lines = [
@@ -141,6 +155,7 @@ def deck_text(title, env, top, code, tpd="200n"):
         if not os.path.isfile(image):
             raise SimulationError(f"{image} is missing; make netlist builds it")
         gate, select = sequencer_delays_ns()
+        image = place_image(image, folder or os.getcwd())
         lines += [
             f".include {ROOT}/benches/cosim/mocwakeclock_cosim.spice",
             f".include {ROOT}/benches/cosim/bridges.sp",
@@ -221,7 +236,7 @@ class Run:
         self.log = os.path.join(folder, f"{name}.log")
         self.wave_path = os.path.join(folder, f"{name}.txt")
         with open(self.deck, "w") as handle:
-            handle.write(deck_text(f"{name} {label}", session.env, top, code, tpd))
+            handle.write(deck_text(f"{name} {label}", session.env, top, code, tpd, folder))
         print(f"{name}: {label}, code {code} at {temp:g} C"
               + (f", VDDA {vdda:g} V" if vdda else ""), flush=True)
 
