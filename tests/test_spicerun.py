@@ -59,6 +59,7 @@ def test_deck_holds_the_code_on_the_sched_sources(bench):
     assert deck.index("harness.sp") < deck.index("XDUT") < deck.index("VSCHED5")
     assert re.search(r"^XDUT .* CLK READY mocwakeclock$", deck, re.MULTILINE)
     assert "d_cosim" not in deck and deck.endswith(".end\n")
+    assert deck.index("harness.sp") < deck.index(".options chgtol=1e-16\n") < deck.index("XDUT")
 
 
 def test_cosim_deck_names_its_image_and_the_gate_delay_of_the_process(bench, monkeypatch, tmp_path):
@@ -72,6 +73,7 @@ def test_cosim_deck_names_its_image_and_the_gate_delay_of_the_process(bench, mon
     image = os.path.join(spicerun.ROOT, spicerun.COSIM_IMAGE)
     assert (folder / "sequencer_cosim.vvp").read_bytes() == open(image, "rb").read()
     assert "tpd=2u" in deck and "cells/mocwakeclock.spice" not in deck
+    assert deck.index("harness.sp") < deck.index(".options chgtol=1e-14\n") < deck.index("XDUT")
 
 
 @pytest.mark.parametrize("process", ["", "typical"])

@@ -7,6 +7,8 @@
 * models then return NaN, from which ngspice does not recover (see
 * doc/failures/whole-circuit-nan.rst).
 .options chgtol=1e-16
+* A deck with the sequencer in co-simulation sets the default 1e-14 C again
+* after this file (CHARGE_TOLERANCE in python/mocwakeclock/spicerun.py).
 
 * The decks limit the step to 20 ns with the transistor sequencer and 40 ns
 * with the sequencer in co-simulation (whole-circuit-nan.rst).

@@ -25,6 +25,14 @@ STEP_PER_CODE = 0.0069
 # The transistor sequencer keeps the 20 ns step limit of its landed runs. At
 # 40 ns its osc run at tt stopped at 7.63 us with a time step too small at VR.
 STEP_LIMIT = {"transistor": "20n", "cosim": "40n"}
+# Charge tolerance of the truncation error. The harness sets 1e-16 C, which
+# the transistor sequencer needs: at the default its logic cells switch inside
+# a long step and the kit's PSP models return NaN (whole-circuit-nan.rst). In
+# co-simulation no logic cell switches inside the comparator's decision, and
+# the default 1e-14 C halves the steps of an event; the row cosim_frequency
+# holds the co-simulated run to the transistor one within 0.05 %
+# (whole-circuit-step-bursts.rst).
+CHARGE_TOLERANCE = {"transistor": "1e-16", "cosim": "1e-14"}
 SETTLED_PERIODS = 2
 WAKE_US = 12.0
 FIRST_CHECK_PERIODS = 3
@@ -169,6 +177,7 @@ def deck_text(title, env, top, code, tpd="200n", folder=None):
     lines += [
         f".param pd0=1 tpd={tpd} b5=0 b4=0 b3=0 b2=0 b1=0 b0=0",
         f".include {ROOT}/benches/include/harness.sp",
+        f".options chgtol={CHARGE_TOLERANCE[top]}",
         f"XDUT VDDA VDDD 0 VR VR1 VR2 PD T5 T4 T3 T2 T1 T0 CLK READY {TOPS[top]}",
     ]
     lines += [f"VSCHED{bit} SCHED{bit} 0 pwl({pwl_text(pwl_points([(0.0, code)], bit))} 1 {code_bits(code)[f'b{bit}']})"
