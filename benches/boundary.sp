@@ -33,7 +33,8 @@ AIN [ECHO1 ECHO0] [d_echo1 d_echo0] seq_in
 
 * lane 0, logic to VDDA and back
 XOB0 IN0 SEND0 VDDD 0 sg13g2_buf_1
-XLS0 IN0 OUT0 OUTB0 VDDD VDDA 0 lshift
+XDET VDDD det VDDA 0 vdddabsent
+XLS0 IN0 OUT0 OUTB0 det VDDD VDDA 0 lshift
 CSW0 OUT0 0 25f
 CSWB0 OUTB0 0 25f
 XSN0 OUT0 SENSED0 VDDD 0 sense
@@ -42,7 +43,7 @@ XIN0 ECHO0 SENSED0 VDDD 0 sg13g2_inv_1
 
 * lane 1
 XOB1 IN1 SEND1 VDDD 0 sg13g2_buf_1
-XLS1 IN1 OUT1 OUTB1 VDDD VDDA 0 lshift
+XLS1 IN1 OUT1 OUTB1 det VDDD VDDA 0 lshift
 CSW1 OUT1 0 25f
 CSWB1 OUTB1 0 25f
 XSN1 OUT1 SENSED1 VDDD 0 sense

@@ -18,7 +18,8 @@ VPDU PDU 0 pwl(0 1 5u 1 {5u+0.25n} 0.875 {5u+0.5n} 0.75 {5u+0.75n} 0.625
 + {5u+1n} 0.5 {5u+1.25n} 0.375 {5u+1.5n} 0.25 {5u+1.75n} 0.125 {5u+2n} 0)
 BPDS PDS 0 v=v(PDU)*v(VDDD)
 RPDS PDS PDA 2k
-XLPD PDA PD PDB VDDD VDDA 0 lshift
+XDET VDDD det VDDA 0 vdddabsent
+XLPD PDA PD PDB det VDDD VDDA 0 lshift
 
 * reference, core, trim at mid code and ramp switches
 XREF VR VG VC D1 D3 D3 BIASP VDDA 0 PD PDB refloop

@@ -1,6 +1,6 @@
 * Level shifter 1.2 V to 1.5 V
 
-.subckt lshift IN OUT OUTB VDDD VDDA VSS
+.subckt lshift IN OUT OUTB DET VDDD VDDA VSS
 
 * complement input on VDDD
 XIP in_b IN VDDD VDDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ drives one small hv gate
@@ -12,10 +12,8 @@ XN2 reset in_b VSS VSS sg13_hv_nmos w=1.5u l=0.45u ng=1 as=0.51p ad=0.51p ps=3.6
 XP1 set reset VDDA VDDA sg13_hv_pmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ weak so the NMOS wins the contention
 XP2 reset set VDDA VDDA sg13_hv_pmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ matched to XP1
 
-* pull set low when VDDD is absent
-XPD detect VDDD VDDA VDDA sg13_hv_pmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ longest allowed, only leakage while VDDD is up
-XND detect VDDD VSS VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ holds detect low against XPD
-XN3 set detect VSS VSS sg13_hv_nmos w=0.6u l=0.45u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ beats XP1 once detect reaches VDDA
+* pull set low when VDDD is absent, from the shared detector (vdddabsent)
+XN3 set DET VSS VSS sg13_hv_nmos w=0.6u l=0.45u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ beats XP1 once DET reaches VDDA
 
 * output inverters
 XOP1 OUT set VDDA VDDA sg13_hv_pmos w=1.5u l=0.4u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ drives 30 fF in a few ns

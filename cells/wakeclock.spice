@@ -2,19 +2,20 @@
 .subckt wakeclock VDDA VDDD VSS VR VR1 VR2 PRE_A PRE_B DIS_AN DIS_BN SEL PDA T5 T4 T3 T2 T1 T0 CMP
 + SEL_S DIS_AS
 
-* level shifters to VDDA
-XLPD PDA PD PDB VDDD VDDA VSS lshift
-XLPA PRE_A PREH_A PRE_AN VDDD VDDA VSS lshift
-XLPB PRE_B PREH_B PRE_BN VDDD VDDA VSS lshift
-XLDA DIS_AN DIS_ANH DIS_A VDDD VDDA VSS lshift
-XLDB DIS_BN DIS_BNH DIS_B VDDD VDDA VSS lshift
-XLSL SEL SELH SELB VDDD VDDA VSS lshift
-XLT5 T5 TH5 TN5 VDDD VDDA VSS lshift
-XLT4 T4 TH4 TN4 VDDD VDDA VSS lshift
-XLT3 T3 TH3 TN3 VDDD VDDA VSS lshift
-XLT2 T2 TH2 TN2 VDDD VDDA VSS lshift
-XLT1 T1 TH1 TN1 VDDD VDDA VSS lshift
-XLT0 T0 TH0 TN0 VDDD VDDA VSS lshift
+* level shifters to VDDA, the trim lines on latch-only shifters
+XDET VDDD DET VDDA VSS vdddabsent
+XLPD PDA PD PDB DET VDDD VDDA VSS lshift
+XLPA PRE_A PREH_A PRE_AN DET VDDD VDDA VSS lshift
+XLPB PRE_B PREH_B PRE_BN DET VDDD VDDA VSS lshift
+XLDA DIS_AN DIS_ANH DIS_A DET VDDD VDDA VSS lshift
+XLDB DIS_BN DIS_BNH DIS_B DET VDDD VDDA VSS lshift
+XLSL SEL SELH SELB DET VDDD VDDA VSS lshift
+XLT5 T5 TH5 TN5 DET VDDD VDDA VSS lshiftstatic
+XLT4 T4 TH4 TN4 DET VDDD VDDA VSS lshiftstatic
+XLT3 T3 TH3 TN3 DET VDDD VDDA VSS lshiftstatic
+XLT2 T2 TH2 TN2 DET VDDD VDDA VSS lshiftstatic
+XLT1 T1 TH1 TN1 DET VDDD VDDA VSS lshiftstatic
+XLT0 T0 TH0 TN0 DET VDDD VDDA VSS lshiftstatic
 
 * switch levels sensed back for the sequencer's ordering
 * Each senses the shifter output that drives the switch gate itself.

@@ -67,8 +67,8 @@ Review of the plan
    * - R8
      - With VDDD absent, level shifters settle at random and can leave the analog part on.
      - degrades margin
-     - Each level shifter has a detector gated by VDDD that forces its power-down level.
-     - ``pd`` with VDDD at 0 at the fast corner, ``lshift`` safe state at every corner.
+     - One detector gated by VDDD (``vdddabsent``) forces every level shifter to its power-down level.
+     - ``pd`` with VDDD at 0 at the fast corner, ``lshift`` safe state of both shifter cells at every corner.
    * - R9
      - Overlapping multiplexer controls short CB to VR2.
      - degrades pushing
@@ -189,8 +189,8 @@ and its status in this tree.
    * - L13
      - Each level shifter's VDDD-absent detector conducts at a low VDDD, so pd at ff, 85 C, VDDA 1.6 V, VDDD 1.08 V draws 24.6 nA from VDDA.
      - degrades the power-down figure
-     - One shared detector, or one that stays off down to about 1.0 V. Not built yet.
-     - ``pd`` at fast (``signoff sim``): 24.7 nA from VDDA at VDDD 1.08 V, 1.18 nA at 1.32 V, 0.99 nA with VDDD absent. Open, listed as ``l13``.
+     - One shared detector (``cells/vdddabsent.spice``) drives all twelve shifters. Fixed.
+     - ``pd`` at fast (``signoff sim``, schematic): 2.68 nA from VDDA at VDDD 1.08 V (24.7 nA before), 0.72 nA at 1.32 V, 0.66 nA with VDDD absent; held by the row ``powerdown_vddd_low`` (at most 5 nA) in the sign-off.
 
 Review of the simulation budget
 -------------------------------

@@ -190,12 +190,26 @@ def test_wake_of_codes_0_and_63(bench, capsys):
     # The slower code 0 sets the bench's figures
     assert figures["settle_us"] == figures["settle_code0_us"]
     assert figures["agree_0p02_us"] == figures["agree_0p02_code0_us"]
-    assert figures["runs"] == 2 and figures["settle_spread_pct"] <= 0.02
+    assert figures["runs"] == 3 and figures["settle_spread_pct"] <= 0.02
     deck = (bench.folder / "wake_0.sp").read_text()
     assert ".param pd0=1 tpd=2u " in deck
     assert "save v(xdut.cmp) v(xdut.sel) v(pd) v(ready) v(xdut.xana.vg)" in bench.transcript("wake_1")
     out = capsys.readouterr().out
-    assert "wake_0: code 0 settles within 0.5 % " in out
+    assert "wake_0: code 0 at 27 C settles within 0.5 % " in out
+
+    # The typical corner runs code 0 hot as well, apart from its own figures
+    hot = wake_edges_us(period_us(0, temp=85.0), 14, tpd_us=2.0)
+    assert figures["settle_hot_us"] == pytest.approx(hot[3] - release, abs=1e-3)
+    assert figures["agree_0p02_hot_us"] == pytest.approx(hot[8] - release, abs=1e-3)
+    assert "option temp=85" in bench.transcript("wake_2")
+    assert "wake_2: code 0 at 85 C settles within 0.5 % " in out
+
+
+def test_wake_runs_hot_only_at_the_typical_corner(bench, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CORNER", "slow")
+    figures = dict(whole.command_wake(None))
+    assert figures["runs"] == 2 and "settle_hot_us" not in figures
+    assert not (bench.folder / "wake_2.sp").exists()
 
 
 def test_wake_run_stops_once_three_periods_agree(bench):

@@ -33,9 +33,10 @@ XBSEL sel_l sel_a vddd 0 sg13g2_buf_1
 XBSELB selb_l selb_a vddd 0 sg13g2_buf_1
 
 * shift the controls to VDDA
-XLPD pd_l pd pdb vddd vdda 0 lshift
-XLSEL sel_l sel sel_unused vddd vdda 0 lshift
-XLSELB selb_l selb selb_unused vddd vdda 0 lshift
+XDET vddd det vdda 0 vdddabsent
+XLPD pd_l pd pdb det vddd vdda 0 lshift
+XLSEL sel_l sel sel_unused det vddd vdda 0 lshift
+XLSELB selb_l selb selb_unused det vddd vdda 0 lshift
 CWPD pd 0 20f
 CWPDB pdb 0 20f
 CWSEL sel 0 25f

@@ -14,4 +14,20 @@ The VDDD-absent detector is a PMOS (``XPD``) with its gate on VDDD. At this supp
 Fix
 ---
 
-Not fixed yet. A detector shared by all the level shifters, or a diode drop in series with ``XPD``, would cut the current, but either needs a change of port list or fresh checks of the safe-state timing at ss, -20 C and 1.4 V.
+One detector (``cells/vdddabsent.spice``) now drives the ``DET`` input of all
+twelve shifters, which keep only the pull-down ``XN3`` that DET turns on. The
+six trim lines, which change only at a half-period boundary, moved to a
+latch-only shifter (``cells/lshiftstatic.spice``, seven transistors against
+eleven), whose latch nodes drive the trim switches directly.
+
+Runs after the change (``signoff sim``, schematic):
+
+- ``pd`` at fast: 2.68 nA from VDDA with VDDD at 1.08 V (24.7 nA before),
+  0.72 nA with VDDD at 1.32 V and 0.66 nA with VDDD absent. The row
+  ``powerdown_vddd_low`` holds the first at most 5 nA.
+- ``lshift`` at tt, slow and fast: both shifters rest at VDDA 1 us after
+  VDDD is removed, from either state (rows ``shifter_safe_state`` and
+  ``trim_shifter_safe_state``). The latch-only shifter, loaded with the two
+  4 um switch gates of trim bit 5, switches in 8.0 to 12.2 ns, against 2.5 to
+  3.8 ns for the full one. The detector itself draws 0.02 nA at fast with VDDD
+  up.

@@ -11,6 +11,13 @@ from .spicerun import CHOP, CLOCK, WAKE_US, Session, SimulationError, period_us,
 
 MID_CODE = 32
 WAKE_CODES = [0, 63]
+# At the typical corner wake also runs hot, so that the time to the 0.02 %
+# agreement, from which every run's first check and cap are set, is known at
+# tt, 85 C as well as at slow and fast. Code 0, the longer period, is the
+# slower to agree at the hot fast corner.
+HOT_CORNER = "tt"
+HOT_TEMP = 85.0
+HOT_CODE = 0
 PUSH_SUPPLIES = [1.4, 1.5, 1.6]
 NOMINAL_SUPPLY = 1.5
 CODESTEP = (31, 32)
@@ -145,7 +152,7 @@ def wake_run(session, code, temp):
     first = RELEASE_US + WAKE_US + (WAKE_SETTLED + 2) * estimate
     figures = run.until(lambda record: wake_figures(record, gate), first, estimate)
     run.finish()
-    print(f"{run.name}: code {code} settles within {WAKE_TOLERANCE_PCT:g} % {figures['settle_us']:.2f} us "
+    print(f"{run.name}: code {code} at {temp:g} C settles within {WAKE_TOLERANCE_PCT:g} % {figures['settle_us']:.2f} us "
           f"after release, successive periods agree within 0.02 % from {figures['agree_0p02_us']:.2f} us, "
           f"VG peak {figures['vg_peak_pct']:.2f} % over its final level", flush=True)
     return figures
@@ -156,6 +163,7 @@ def command_wake(args):
     session = Session("wake")
     print(corner_line("wake"), flush=True)
     each = {code: wake_run(session, code, temp) for code in WAKE_CODES}
+    hot = wake_run(session, HOT_CODE, HOT_TEMP) if os.environ.get("SIGNOFF_CORNER") == HOT_CORNER else None
     slowest = max(WAKE_CODES, key=lambda code: each[code]["settle_us"])
     figures = [
         ("settle_us", each[slowest]["settle_us"]),
@@ -168,6 +176,10 @@ def command_wake(args):
                     (f"agree_0p02_code{code}_us", each[code]["agree_0p02_us"]),
                     (f"vg_peak_code{code}_pct", each[code]["vg_peak_pct"]),
                     (f"ready_code{code}_us", each[code]["ready_us"])]
+    if hot:
+        # Printed beside the corner's own figures, which stay those of its temperature
+        figures += [("settle_hot_us", hot["settle_us"]), ("agree_0p02_hot_us", hot["agree_0p02_us"]),
+                    ("vg_peak_hot_pct", hot["vg_peak_pct"])]
     return figures + session.cost_figures()
 
 

@@ -10,7 +10,8 @@ VR ──► refloop (op-amp, P-mirror, start-up) ──VG──► mobcore: M1 
 VR1 ──► rampsw (precharge, steering, DUMP clamp), trimsw ◄┘                ▼
 VR2 ─────────────────────────────────────────► chopmux ──► comparator ──► CMP
 PD, TRIM[5:0] ──► sequencer (sg13g2 cells, VDDD) ◄──────────────────────────┘ ──► CLK, READY
-                      └──► lshift x 12 (1.2 V to 1.5 V) ──► rampsw, trimsw, chopmux, refloop, comparator
+                      └──► lshift x 6, lshiftstatic x 6 (1.2 V to 1.5 V) ──► rampsw, trimsw, chopmux, refloop, comparator
+                           ▲ vdddabsent (one detector forces the power-down levels while VDDD is absent)
                       ◄── sense x 2 (SEL and steering levels back on VDDD)
 ```
 
