@@ -1,8 +1,10 @@
 boundary: co-simulation bridges, kit cells, level shifters and sense lines
 .include benches/cosim/bridges.sp
 
-* truncation error on small nodes, as in the harness
-.options chgtol=1e-16
+* step control of the co-simulated whole-circuit runs: the default charge
+* tolerance and a 20 ns step limit (CHARGE_TOLERANCE and STEP_LIMIT in
+* python/mocwakeclock/spicerun.py)
+.options chgtol=1e-14
 
 * supplies ramped from zero in 5 ns segments
 * The pattern holds both lanes low until 1 us, as PD holds the sequencer while
@@ -19,7 +21,7 @@ VSUPD VDDDX VDDD 0
 * Each lane toggles 100 to 400 ns after its last edge, drawn in ps and apart
 * from the other lane, so that edges meet every state of the step control and
 * now and then overlap. An echo later than bound_ns counts as lost.
-* The output delay of d_cosim is set above the 40 ns step limit, and the
+* The output delay of d_cosim is set above the 20 ns step limit, and the
 * checker takes it off each echo. With delay=1p, an edge inside a step makes
 * d_cosim cut that step back, and when the shorter step then fails its
 * truncation test, ngspice accepts a time before the edge that Icarus has
@@ -57,7 +59,7 @@ save v(vdda) v(out0) v(out1)
 
 echo "boundary: running to 121.2 us (supplies up at 0.1 us, edges from 1 us to 121 us)"
 rusage cputime
-tran 5n 121.2u 0 40n uic
+tran 5n 121.2u 0 20n uic
 rusage cputime
 
 * Read the checker's counts, written when the pattern ends

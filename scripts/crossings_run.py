@@ -19,7 +19,7 @@ from crossings_table import load_rows
 
 CONFIG = "crossings/mocwakeclock-crossings.toml"
 # The reference's DC benches live in the reference configuration
-CONFIGS = {"refdc": "crossings/reference-crossings.toml"}
+CONFIGS = {"refdc": "crossings/reference-crossings.toml", "lshift": "crossings/shifters-crossings.toml"}
 RESULTS = "crossings/results.json"
 LOGS = "build/crossings"
 CROSSINGS = ["ss_1v4_cold", "ss_1v4_hot", "ff_1v4_hot", "ff_1v6_cold", "ss_1v6_hot", "ss_rc_bcs", "ff_rc_wcs"]

@@ -19,7 +19,7 @@ import tomllib
 
 from crossings_table import limit_text
 
-CONFIGS = ["signoff/mocwakeclock.toml", "signoff/mobcore.toml"]
+CONFIGS = ["signoff/mocwakeclock.toml", "signoff/mobcore.toml", "signoff/shifters.toml"]
 BEGIN = "<!-- results table: written by scripts/results_table.py -->"
 END = "<!-- end of results table -->"
 

@@ -129,7 +129,13 @@ def test_osc_compares_the_cosim_run_with_the_transistor_run(bench, capsys):
     assert figures["cosim_accepted_points"] == bench.rows("osc_1")
     assert figures["cosim_rejected_points"] == bench.advances("osc_1")
     assert figures["event_steps"] == figures["cosim_event_steps"] == pipe_bench.EDGE_POINTS
-    assert "save v(xdut.cmp) v(xdut.sel) v(clk) v(ready)" in bench.transcript("osc_0")
+    assert "save v(xdut.cmp) v(xdut.sel) v(clk) v(ready) v(xdut.xana.va) v(xdut.xana.vb)" in bench.transcript("osc_0")
+    assert not any("xdut.xana.va" in line for line in bench.transcript("osc_1"))
+
+    # The transistor run's capacitor overdrive: the ramps' lowest level above the device threshold
+    assert figures["cap_vth_v"] == pytest.approx(0.64)
+    assert figures["cap_gate_min_v"] == pytest.approx(1.13, abs=0.002)
+    assert figures["cap_overdrive_v"] == pytest.approx(figures["cap_gate_min_v"] - 0.64)
     assert bench.transcript("osc_1")[0] == "set xtrtol=7"
     out = capsys.readouterr().out
     assert out.startswith("osc at corner tt, process tt, VDDA 1.5 V, VDDD 1.2 V, 27 C, seed none\n")
@@ -143,6 +149,15 @@ def test_osc_difference_in_both_orders(bench, cosim_pct):
     figures = dict(whole.command_osc(None))
     assert figures["cosim_freq_diff_pct"] == pytest.approx(100 * abs(1 / (1 + cosim_pct / 100) - 1), abs=0.01)
     assert figures["cosim_duty_diff_pts"] == pytest.approx(0.0, abs=1e-3)
+
+
+def test_osc_without_the_capacitor_threshold_fails(bench, capsys):
+    bench.set(fail="novth")
+    assert whole.main(["osc"]) == 1
+    err = capsys.readouterr().err
+    assert err.startswith("error: osc_0 (osc, transistor sequencer): no threshold read from "
+                          "@n.xdut.xana.xcore.xca.nsg13_hv_nmos[vth]")
+    assert not bench.alive()
 
 
 def test_osc_fails_when_the_cosim_run_fails(bench, capsys):

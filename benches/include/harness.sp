@@ -10,8 +10,7 @@
 * A deck with the sequencer in co-simulation sets the default 1e-14 C again
 * after this file (CHARGE_TOLERANCE in python/mocwakeclock/spicerun.py).
 
-* The decks limit the step to 20 ns with the transistor sequencer and 40 ns
-* with the sequencer in co-simulation (whole-circuit-nan.rst).
+* The decks limit the step to 20 ns (whole-circuit-nan.rst).
 
 * supplies and references, ramped from zero in 5 ns segments
 * Runs start from zero with uic. A long first step into a ramp or an edge makes

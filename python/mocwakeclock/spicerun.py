@@ -22,16 +22,19 @@ COSIM_IMAGE = os.path.join("build", "rtl", "sequencer_cosim.vvp")
 # period on; a run that has not settled by its cap fails.
 NOMINAL_PERIOD_US = 9.6
 STEP_PER_CODE = 0.0069
-# The transistor sequencer keeps the 20 ns step limit of its landed runs. At
-# 40 ns its osc run at tt stopped at 7.63 us with a time step too small at VR.
-STEP_LIMIT = {"transistor": "20n", "cosim": "40n"}
-# Charge tolerance of the truncation error. The harness sets 1e-16 C, which
-# the transistor sequencer needs: at the default its logic cells switch inside
-# a long step and the kit's PSP models return NaN (whole-circuit-nan.rst). In
-# co-simulation no logic cell switches inside the comparator's decision, and
-# the default 1e-14 C halves the steps of an event; the row cosim_frequency
-# holds the co-simulated run to the transistor one within 0.05 %
-# (whole-circuit-step-bursts.rst).
+# Step limit and charge tolerance of the truncation error, by top. The
+# transistor sequencer keeps the 20 ns limit and the harness's 1e-16 C of its
+# landed runs: at 40 ns its osc run at tt stopped at 7.63 us with a time step
+# too small at VR, and at the default charge tolerance its logic cells switch
+# inside a long step and the kit's PSP models return NaN (whole-circuit-nan.rst).
+# In co-simulation no logic cell switches inside the comparator's decision,
+# and the default 1e-14 C takes about two thirds of the steps of an event out.
+# At 40 ns with it, 7 of the 13 ftemp benches of a sign-off (corners and
+# samples) each had a run stop with NaN where the reference's preset ends,
+# 1.6 to 2.6 us after PD falls, so the limit is 20 ns there too. The
+# row cosim_frequency holds the co-simulated run to the transistor one within
+# 0.05 % (whole-circuit-step-bursts.rst).
+STEP_LIMIT = {"transistor": "20n", "cosim": "20n"}
 CHARGE_TOLERANCE = {"transistor": "1e-16", "cosim": "1e-14"}
 SETTLED_PERIODS = 2
 WAKE_US = 12.0

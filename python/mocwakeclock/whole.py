@@ -26,6 +26,8 @@ RELEASE_US = 2.0
 WAKE_TOLERANCE_PCT = 0.5
 WAKE_SETTLED = 3
 OSC_EXTRA_PERIODS = 2
+RAMP_NODES = ("xdut.xana.va", "xdut.xana.vb")
+CAP_VTH = "@n.xdut.xana.xcore.xca.nsg13_hv_nmos[vth]"
 
 
 def corner_temp():
@@ -55,19 +57,44 @@ def run_cost(run, prefix):
 # Oscillation, both ways
 
 def osc_run(session, top, temp):
-    """Frequency and duty of CLK on settled periods at the mid code."""
-    run = session.start(f"osc, {top} sequencer", top, MID_CODE, temp, signals=(CLOCK, CHOP, "clk", "ready"))
+    """Frequency and duty of CLK on settled periods at the mid code.
+
+    The transistor run also gives the capacitors' gate overdrive: the lowest
+    level of VA and VB over its last two periods, comparator overshoot
+    included, above the threshold of the capacitor device XCA at the corner."""
+    ramps = RAMP_NODES if top == "transistor" else ()
+    run = session.start(f"osc, {top} sequencer", top, MID_CODE, temp, signals=(CLOCK, CHOP, "clk", "ready", *ramps))
     settled = run.settle()
     report(run.name, MID_CODE, temp, settled)
 
     # Run two more periods, so that the two runs compare on tails that have settled further
     run.advance(run.now_us + OSC_EXTRA_PERIODS * settled["period_us"])
+    record = run.wave()
     try:
-        figures = dict(measure.measure_osc(run.wave(), "clk", CHOP, periods=2))
+        figures = dict(measure.measure_osc(record, "clk", CHOP, periods=2))
+        if ramps:
+            figures.update(overdrive_figures(record, ramps, 2e-6 * figures["period_us"], capacitor_vth(run)))
     except measure.MeasureError as error:
         run.fail(str(error))
     run.finish()
     return run, figures
+
+
+def capacitor_vth(run):
+    """Threshold of the capacitor device at the run's last time point, from its PSP model."""
+    answer = run.command(f"let mocwakeclock_vth = {CAP_VTH}", "echo mocwakeclock_vth = $&mocwakeclock_vth")
+    values = [line.split("=", 1)[1] for line in answer if line.startswith("mocwakeclock_vth =")]
+    try:
+        return float(values[-1])
+    except (IndexError, ValueError):
+        run.fail(f"no threshold read from {CAP_VTH}")
+
+
+def overdrive_figures(record, ramps, span_s, vth):
+    """Lowest ramp level over the last span_s of the record and its margin over vth."""
+    last = record.time >= record.time[-1] - span_s
+    lowest = min(float(record.column(name)[last].min()) for name in ramps)
+    return {"cap_gate_min_v": lowest, "cap_vth_v": vth, "cap_overdrive_v": lowest - vth}
 
 
 def command_osc(args):
@@ -87,6 +114,9 @@ def command_osc(args):
         ("cosim_settle_spread_pct", digital["settle_spread_pct"]),
         ("cosim_freq_diff_pct", 100.0 * abs(digital["freq_khz"] / gates["freq_khz"] - 1.0)),
         ("cosim_duty_diff_pts", abs(digital["duty_pct"] - gates["duty_pct"])),
+        ("cap_gate_min_v", gates["cap_gate_min_v"]),
+        ("cap_vth_v", gates["cap_vth_v"]),
+        ("cap_overdrive_v", gates["cap_overdrive_v"]),
     ] + run_cost(transistor, "") + run_cost(cosim, "cosim_")
 
 

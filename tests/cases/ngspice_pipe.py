@@ -20,6 +20,9 @@ GATE_PEAK = 0.04
 GATE_TAU = 4e-6
 KICK = 0.002
 KICK_TAU = 1e-6
+RAMP_TOP = 1.35
+RAMP_LOW = 1.13
+CAP_VTH = 0.64
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 # The transient, its signals and its failures are set by FAKE_* variables.
@@ -164,12 +167,22 @@ class Transient:
         elif name == "xdut.xana.vg":
             latches = self.latches()
             return [self.gate(at, latches) for at in times]
+        elif name in ("xdut.xana.va", "xdut.xana.vb"):
+            return [self.ramp(at, name.endswith("vb")) for at in times]
         elif re.fullmatch(r"t[0-5]", name):
             return [HIGH * self.level(int(name[1]), at) for at in times]
         else:
             return [0.0 for _ in times]
         signal = Pwl(breaks)
         return [signal(at) for at in times]
+
+    def ramp(self, at, second):
+        """Capacitor A falls from RAMP_TOP to RAMP_LOW in the first half of each period, B in the second."""
+        for begin, fall, end, _ in self.periods:
+            start, stop = (fall, end) if second else (begin, fall)
+            if start <= at < stop:
+                return RAMP_TOP - (RAMP_TOP - RAMP_LOW) * (at - start) / (stop - start)
+        return RAMP_TOP
 
     def row_times(self):
         edges = [at for at, _ in self.edges()]
@@ -291,6 +304,9 @@ class Transient:
         elif match := re.fullmatch(r"let (\w+) = time\[length\(time\)-1\]", command):
             if not (self.fail == "noend" and self.advances >= FAIL_AT):
                 self.variables[match.group(1)] = self.now
+        elif match := re.fullmatch(r"let (\w+) = @n\.xdut\.xana\.xcore\.xca\.nsg13_hv_nmos\[vth\]", command):
+            if self.fail != "novth":
+                self.variables[match.group(1)] = CAP_VTH
         elif command.startswith("echo "):
             say(re.sub(r"\$&(\w+)", lambda found: f"{self.variables[found.group(1)]:G}"
                        if found.group(1) in self.variables else found.group(0), command[5:]))
