@@ -9,10 +9,12 @@ the cell netlists were read. For the L and C cases the benches named in the
 last column were also run. The last column gives, for each case, the run that
 shows its status in this tree, or says that no run shows it.
 
-Unless a row says otherwise, "the sign-off" is ``signoff run -j 8
-signoff/mocwakeclock.toml`` of this tree on 2026-12-24, with every block
-simulated from its schematic and the sequencer in Icarus co-simulation in the
-long command benches. The drawn core is judged alone in ``signoff/mobcore.toml``.
+Unless a row says otherwise, "the sign-off" is the clean-clone ``.ci/run`` of
+commit 67ec724 on 2026-12-24, which ran ``signoff run -j 8`` on
+``signoff/mobcore.toml``, ``signoff/shifters.toml`` and
+``signoff/mocwakeclock.toml``, with every block of the whole circuit simulated
+from its schematic and the sequencer in Icarus co-simulation in the long
+command benches. The drawn core is judged alone in ``signoff/mobcore.toml``.
 Rows that quote ``refdc`` or ``refmatch`` cite a run of
 ``reference/reference.toml`` on an earlier tree with the same reference cells,
 which CI does not run.
@@ -38,17 +40,17 @@ Review of the plan
      - Minimum-width binary bits lose width, so the bit weights and the range are wrong.
      - blocks trim_accuracy
      - Every trim bit is a count of one 2u/5u cascode unit splitting the drain current of two M1 stacks (71 units, 4 always to the capacitor, 4 always to DUMP).
-     - ``trim`` measures codes 0, 31, 32 and 63 at every corner on settled periods: -22.40 to -22.30 % and +21.30 to +21.49 % of f(32), carry 31 to 32 of 0.60 to 0.64 % in the sign-off. doc/trim-scan.rst holds a scan of an earlier tree (``trim-scan`` in signoff/pending).
+     - ``trim`` measures codes 0, 31, 32 and 63 at every corner on settled periods: -22.41 to -22.31 % and +21.30 to +21.50 % of f(32), carry 31 to 32 of 0.60 to 0.64 % in the sign-off. doc/trim-scan.rst holds a scan of an earlier tree (``trim-scan`` in signoff/pending).
    * - R3
      - Gate-switched trim bits share charge with VG on a code change.
      - degrades trim
      - Trim gates never move. Drains are steered in ``trimsw`` and the code is taken at a falling CMP edge.
-     - ``tests/seq/sequencer_tb.sv`` checks the code timing. ``codestep`` steps the code 31 to 32 mid-run at tt and fast: VG moves 0.036 and 0.048 mV, and the first full period after the step is within 0.0005 % of the settled one (the sign-off).
+     - ``tests/seq/sequencer_tb.sv`` checks the code timing. ``codestep`` steps the code 31 to 32 mid-run at tt and fast: VG moves 0.019 and 0.027 mV, and the first full period after the step is within 0.0067 and 0.0088 % of the settled one (the sign-off).
    * - R4
      - A dump node at VDDA makes the shared charge follow the supply.
      - blocks supply_pushing
      - DUMP is one NMOS diode fed from eight bias units, near 1 V and not tied to VDDA.
-     - ``push`` at every corner from settled periods: 0.066, 0.048 and 0.050 % at tt, slow and fast (the sign-off).
+     - ``push`` at every corner from settled periods: 0.064, 0.049 and 0.056 % at tt, slow and fast (the sign-off).
    * - R5
      - Unequal P1 and P3 drain voltages move I1 through the loop factor.
      - blocks supply_pushing
@@ -78,7 +80,7 @@ Review of the plan
      - About 150 whole-circuit runs at minutes each exceed the CI time.
      - degrades margin
      - The long benches run the sequencer in Icarus co-simulation, VG is preset at wake, every run ends once two periods agree within 0.02 %, and a trim search steps its codes inside one run.
-     - The sign-off made 89 whole-circuit runs, 6,426 simulated microseconds, in 427 CPU-minutes, and took 62.7 minutes and 457 CPU-minutes on 8 cores (doc/simulation-cost.rst). Open, listed as ``ci-time`` in signoff/pending.
+     - The sign-off made 92 whole-circuit runs, 6,972 simulated microseconds, in 115 CPU-minutes, and the whole ``.ci/run`` took 19.2 minutes and 135.5 CPU-minutes on 8 cores (doc/simulation-cost.rst). Fixed.
    * - R11
      - Two crossings a period make 0.8 mV of comparator noise into 28 ns of jitter.
      - stretch row
@@ -99,7 +101,7 @@ Second review
    * - 1
      - A 3 nA trim bit made as a 1.6 mm channel cannot fill within the wake-up time.
      - The low bits are counts of short cascode units that split the current of a 40 um stack, so no device is longer than 40 um.
-     - ``wake`` runs at codes 0 and 63, the second with every trim bit set: the period is within 0.5 % 29.8, 30.1 and 18.4 us after PD falls at code 0 and 21.2, 22.9 and 33.6 us at code 63 at tt, slow and fast (the sign-off).
+     - ``wake`` runs at codes 0 and 63, the second with every trim bit set: the period is within 0.5 % 29.8, 30.1 and 18.4 us after PD falls at code 0 and 21.2, 22.9 and 33.6 us at code 63 at tt, slow and fast, and 37.2 us at code 0 at tt, 85 C (the sign-off).
    * - 2
      - Supplies rising with PD low leave the sequencer unreset.
      - The host must hold PD high while the supplies ramp, which is the only reset, and the port table says so.
@@ -130,12 +132,12 @@ and its status in this tree.
      - M1's drain is P1's diode node, so it follows VDDA, and I_A moves -0.56% over 1.4 to 1.6 V at tt.
      - blocks supply_pushing
      - M1, MA and MB are cascoded, with gates on VC from a replica branch, so their drains sit near 0.36 V at every supply, corner and code.
-     - ``refdc`` (reference/reference.toml, earlier tree): I_A moves 0.056, 0.060 and 0.047 % over 1.4 to 1.6 V at tt, slow and fast. ``push`` from settled periods in the sign-off: 0.066, 0.048 and 0.050 % at tt, slow and fast. Fixed.
+     - ``refdc`` (reference/reference.toml, earlier tree): I_A moves 0.056, 0.060 and 0.047 % over 1.4 to 1.6 V at tt, slow and fast. ``push`` from settled periods in the sign-off: 0.064, 0.049 and 0.056 % at tt, slow and fast. Fixed.
    * - L2
      - The op-amp load and P1:P3 give 4.4 mV and 1.6 mV sigma of offset, so two sigma moves I_A by 21% and 13%.
      - blocks trimmed_tempco_mismatch
      - P1:P3 5.5u/10u, op-amp pair 20u/3u with a 5 x 4u/10u load, M1 and M3 as eight and six 3.2u/10u units, with the sums in the cell comments.
-     - ``refmatch`` over the ten fixed-seed samples at tt: I_A spread 3.985 % sigma/mean, drift 0.344 %, op-amp offset 0.746 mV sigma (0.29 mV from the load). Met by the draw and with little margin (doc/failures/reference-mismatch-spread.rst); ``ftemp`` over the ten samples in the sign-off: largest departure from the published curve 0.18 to 0.55 %. Met.
+     - ``refmatch`` over the ten fixed-seed samples at tt: I_A spread 3.985 % sigma/mean, drift 0.344 %, op-amp offset 0.746 mV sigma (0.29 mV from the load). Met by the draw and with little margin (doc/failures/reference-mismatch-spread.rst); ``ftemp`` over the ten samples in the sign-off: largest departure from the published curve 0.12 to 0.53 %. Met.
    * - L3
      - trim, push and ftemp measured periods of the start-up transient.
      - blocks four rows
@@ -145,7 +147,7 @@ and its status in this tree.
      - A whole-circuit run took 338 s for 42 us at tt, with about 1,200 steps at every switching event from the 24-cell delay chain.
      - blocks the mismatch row in CI
      - The sequencer orders its switches from the multiplexer and steering levels sensed back after the level shifters, with no delay chain, and holds the trim code in latches (31 cells instead of 67). The long benches run it in co-simulation (L11).
-     - The delay chain is gone, but an event still takes 640 to 740 steps. ``osc`` at slow: 738 steps and 6.93 s a simulated microsecond with the transistor sequencer, 684 steps and 4.34 s in co-simulation (``signoff sim``, eight to ten simulations at once). Open, listed as ``simulation-cost`` in signoff/pending.
+     - The delay chain is gone. ``osc`` at slow in the sign-off: 738 steps at the busiest event and 4.23 s a simulated microsecond with the transistor sequencer, 226 steps and 1.26 s in co-simulation. Open against 200 steps an event, listed as ``simulation-cost`` in signoff/pending.
    * - L5
      - ftemp judged three temperatures only, with the curve pinned at two of them, and never tried the trim code's neighbours.
      - blocks both 2% rows
@@ -155,7 +157,7 @@ and its status in this tree.
      - VG is pulled to ground in power-down and overshoots 27 to 30% at wake.
      - degrades wakeup
      - VG, VC and D1 are preset by switches at the rails while a detector on VG shows it below its operating level.
-     - ``refwake``: VG peaks 4.3, 0.9 and 8.7 % over its final value at tt, slow and fast. ``wake`` at codes 0 and 63 in the sign-off: VG peaks 5.1 and 5.0 % over its final value at tt, 1.0 and 1.0 % at slow, 10.1 and 10.9 % at fast, and the period is within 0.5 % 18.4 to 33.6 us after PD falls. Fixed.
+     - ``refwake`` in the sign-off: VG peaks 4.3, 0.9 and 8.7 % over its final value at tt, slow and fast. ``wake`` at codes 0 and 63 in the sign-off: VG peaks 5.2 and 5.0 % over its final value at tt, 1.0 and 1.0 % at slow, 10.1 and 10.9 % at fast, and the period is within 0.5 % 18.4 to 33.6 us after PD falls. Fixed.
    * - L7
      - The wake-up measurement took its settled period from an unproven record end and reported the start of the first in-tolerance period.
      - blocks wakeup
@@ -180,12 +182,12 @@ and its status in this tree.
      - A whole-circuit run costs about 4 s of CPU a simulated microsecond, 71 % of its steps in bursts of about 600 at each half-period event, and the clean-clone sign-off took 84.6 minutes and 635 CPU-minutes on 8 cores.
      - blocks CI
      - Sequencer in Icarus co-simulation in ``trim``, ``ftemp``, ``push``, ``wake`` and ``codestep``, with kit cells at its boundary and bridge delays from the transistor runs. VG preset at wake. Runs end on their settled proof. Every whole-circuit bench prints its CPU time, simulated time and accepted and rejected time points, and CI prints its wall and CPU time.
-     - The sign-off took 62.7 minutes and 457 CPU-minutes. ``wake`` at slow costs 3.81 and 5.55 s a simulated microsecond at codes 0 and 63 with 685 and 686 steps at its busiest event, against 1.5 s and 200 steps (doc/simulation-cost.rst). Improved, open (``ci-time``, ``simulation-cost``).
+     - The clean-clone ``.ci/run`` took 19.2 minutes and 135.5 CPU-minutes on 8 cores, against 40 minutes and 180 CPU-minutes. ``wake`` at slow in the sign-off costs 1.08 and 1.00 s a simulated microsecond at codes 0 and 63, against 1.5 s, with 229 and 226 steps at its busiest event, against 200. Four attempts are recorded in doc/simulation-cost.rst. Cost met; the steps an event stay open (``simulation-cost``).
    * - L12
      - The untrimmed spread over the mismatch samples was 11 % sigma of f(32), and sample 4 needed code 0 and still missed 100 kHz by 1.37 %.
      - blocks trimmed_tempco_mismatch and trim yield
      - The reference repair (L2, L10) for at most 4 % sigma of I_A.
-     - ``ftemp`` over the ten samples in the sign-off: the 27 C trim lands on codes 19 to 35, every sample within 0.052 to 0.352 % of 100 kHz, and trimmed_tempco_mismatch reads at most 0.551 %. The samples' frequencies at code 32 are not printed. Listed as ``l12`` in signoff/pending until a run prints them.
+     - ``ftemp`` over the ten samples in the sign-off: the 27 C trim lands on codes 17 to 44 (row ``trim_code_mismatch``, 1 to 62), every sample within 0.094 to 0.293 % of 100 kHz (row ``trim_accuracy_mismatch``), and trimmed_tempco_mismatch reads at most 0.531 %. The samples' frequencies at code 32 are not printed. Fixed.
    * - L13
      - Each level shifter's VDDD-absent detector conducts at a low VDDD, so pd at ff, 85 C, VDDA 1.6 V, VDDD 1.08 V draws 24.6 nA from VDDA.
      - degrades the power-down figure
@@ -208,7 +210,7 @@ Review of the simulation budget
      - Icarus runs once a process, so a second transient in one ngspice session leaves the sequencer's outputs at zero.
      - blocks supply_pushing
      - Every co-simulated transient is its own ngspice process, ``push`` included, and a run whose log says that the simulation was already run or that the port counts mismatch fails (``FATAL`` in ``python/mocwakeclock/spicerun.py``, with tests).
-     - ``push`` at tt, slow and fast in the sign-off, three runs each: 0.066, 0.048 and 0.050 %. Fixed.
+     - ``push`` at tt, slow and fast in the sign-off, three runs each: 0.064, 0.049 and 0.056 %. Fixed.
    * - C2
      - An XSPICE device cuts trtol to 1 for the whole circuit, about 50 % more CPU.
      - blocks CI on 2 cores
@@ -218,14 +220,14 @@ Review of the simulation budget
      - About 150 whole-circuit runs at the plan's 1.2 s a microsecond leave no margin in 180 CPU-minutes.
      - threatens CI on 2 cores
      - Equivalence run folded into ``osc``. The search stops where the estimate lands within a quarter step of the target, so most trims confirm their code in one run.
-     - The sign-off made 89 runs of 6,426 simulated microseconds, but at 3.7 to 4.1 s a microsecond. Open (``ci-time``).
+     - The sign-off made 92 runs of 6,972 simulated microseconds at 0.82 to 0.92 s a microsecond on average by co-simulated bench, 115 CPU-minutes. Fixed.
    * - C4
      - Judging from 12 us after PD release is too early at the hot corners.
      - blocks the fast-corner runs
      - Every run is checked once a period from 12 us plus three estimated periods and ends only when two periods agree within 0.02 %, with a cap of 400 us.
-     - ``wake`` prints the time to 0.02 % agreement: 54.9 and 45.3 us at tt, 51.1 and 43.1 us at slow, 66.5 and 54.1 us at fast (codes 0 and 63). tt at 85 C was not run. Fixed.
+     - ``wake`` prints the time to 0.02 % agreement: 54.9 and 45.3 us at tt, 51.1 and 43.1 us at slow, 50.5 and 54.1 us at fast (codes 0 and 63), and 53.3 us at tt, 85 C (code 0), all in the sign-off. Fixed.
    * - C5
      - A bridge edge into a kit buffer is the kind of source edge that made PSP return NaN.
      - blocks CI whenever a run stops
      - The ``boundary`` bench sends edges through bridge, buffer, level shifter, sense cell and inverter and back, and the sequencer's bridges keep 100 ps edges.
-     - ``boundary`` at tt, slow and fast: 965 edges each, none lost (row ``boundary_edges_lost``), and no co-simulated run of the sign-off stopped. Fixed.
+     - ``boundary`` at tt, slow and fast, at the co-simulated runs' step control: 965 edges each, none lost (row ``boundary_edges_lost``), and no co-simulated run of the sign-off stopped. Fixed.

@@ -21,7 +21,11 @@ output enters an ``adc_bridge``, and every sequencer output leaves a
 pin. The gate inputs of the gate netlist that the inverters do not model are
 added as capacitors on the sensed lines (about 2.8 fF a pin).
 
-The bridges' own delays are set from transistor runs, per corner, in
+The co-simulated runs take ngspice's default charge tolerance (1e-14 C) where
+the transistor runs keep 1e-16 C, and both keep a 20 ns step limit
+(``CHARGE_TOLERANCE`` and ``STEP_LIMIT`` in ``python/mocwakeclock/spicerun.py``,
+doc/failures/cosim-preset-nan.rst). The bridges' own delays are set from
+transistor runs, per corner, in
 ``python/mocwakeclock/spicerun.py``:
 
 =======  ===============================  ========================================
@@ -49,34 +53,71 @@ and printed by each run (doc/failures/cosim-time-reversal.rst).
 Runs that end when settled
 --------------------------
 
-VG is preset at wake, so a run reaches the 0.02 % agreement 43 to 67 us after
+VG is preset at wake, so a run reaches the 0.02 % agreement 43 to 55 us after
 PD falls, where it took over 60 us before. Every run is checked once a period
 from 12 us plus three estimated periods, ends as soon as its last two periods
 agree, and fails at a cap of 400 us. ``wake`` prints the time to 0.02 %
-agreement beside the time to 0.5 %:
+agreement beside the time to 0.5 %, and at the typical corner it also runs
+code 0 at 85 C:
 
-=======  ======================  =====================  ==================
-Corner   Code                    Within 0.5 %, us       Agreement, us
-=======  ======================  =====================  ==================
-tt       0, 63                   29.84, 21.16           54.92, 45.26
-slow     0, 63                   30.11, 22.92           51.10, 43.10
-fast     0, 63                   18.38, 33.64           66.52, 54.11
-=======  ======================  =====================  ==================
+===========  ======  =====================  ==================
+Corner       Code    Within 0.5 %, us       Agreement, us
+===========  ======  =====================  ==================
+tt           0, 63   29.84, 21.16           54.92, 45.26
+tt, 85 C     0       37.19                  53.34
+slow         0, 63   30.11, 22.91           51.10, 43.09
+fast         0, 63   18.39, 33.65           50.48, 54.12
+===========  ======  =====================  ==================
+
+These are the runs of the sign-off named below. The latest agreement, 55 us,
+lies well after the first check (12 us plus three periods, 36 to 48 us) and
+far inside the cap.
 
 The trim searches step the code inside one run. A search that starts at the
 estimate and finds the target within a quarter of a step of it stops there, so
 most ftemp trims need one transient at 27 C. The temperature cannot change
 inside a transient, so each of the other four temperatures of ``ftemp`` is a
-run of its own. The hot corner at tt (tt, 85 C) was not run by ``wake``.
+run of its own.
+
+What was tried
+--------------
+
+Each attempt was measured on ``wake`` or ``osc`` at slow and then in a
+clean-clone sign-off.
+
+1. The sequencer in Icarus co-simulation in the long benches, VG preset at
+   wake and runs that end on their settled proof. The sign-off of commit
+   db2446d's tree took 62.7 minutes and 457 CPU-minutes. A co-simulated
+   ``wake`` run at slow cost 3.81 and 5.55 s a simulated microsecond, with
+   685 and 686 steps at its busiest event: the level shifters, the sense cells,
+   the boundary buffers and the comparator's recovery still made the bursts,
+   and the charge tolerance of 1e-16 C that the transistor sequencer needs
+   made each of their transitions take 10 to 20 steps.
+2. ngspice's default charge tolerance in the co-simulated runs, where no
+   logic cell switches inside the comparator's decision. An event fell to
+   about 220 steps, and the period moved by 0.02 % at most. At the 40 ns step
+   limit, 7 of the 13 ``ftemp`` benches of the clean-clone sign-off of commit
+   81686a8 stopped with NaN where the reference's preset ends; at 20 ns none
+   of 22 start-up runs did (doc/failures/cosim-preset-nan.rst).
+3. Fewer devices a step: one VDDD-absent detector for all twelve level
+   shifters and latch-only shifters on the six static trim lines, 46
+   transistors fewer. The co-simulated deck at slow (code 32, 45 us,
+   ``ngspice -b`` on a copy of the deck that ``signoff sim`` wrote for
+   ``wake``, the two run side by side) cost 0.75 s a simulated microsecond
+   against 0.85 s before, with 3,293 accepted time points against 3,288.
+4. Looser step control on top of 2: ``reltol=3e-4`` took an event to 124 to
+   180 steps, but 2 of the same 22 start-up runs stopped with NaN, and a
+   100 ns step limit stopped runs at tt and fast in start-up. Neither was
+   kept (doc/failures/whole-circuit-step-bursts.rst).
 
 Profile before and after
 ------------------------
 
 Before is the tree of the previous landing (transistor sequencer, 20 ns step
-limit, fixed record lengths). After is this tree. Both were run with
-``signoff sim`` on the same 8-core machine while the sign-off below ran beside
-them, with eight to ten simulations at once, so their CPU figures share the
-same contention. All netlists are schematics.
+limit, fixed record lengths), run with ``signoff sim`` on this 8-core machine
+while a sign-off ran beside it. After is this tree, in the clean-clone
+sign-off named below, with eight simulations at once. All netlists are
+schematics. The runs are those at slow (ss, 1.4 V, 1.08 V, -20 C).
 
 ======================================  ============  ============  ============  ============  ============  ============
 Figure                                  osc, before   osc, after    osc, after    wake, before  wake, after   wake, after
@@ -84,56 +125,55 @@ Figure                                  osc, before   osc, after    osc, after  
 sequencer                               transistors   transistors   Icarus        transistors   Icarus        Icarus
 code                                    32            32            32            31            0             63
 record, us                              60            58.7          58.7          120           74.4          58.8
-CPU, s                                  398           407           220           767 (a)       283           326
-CPU a simulated us, s                   6.63          6.93          3.75          6.40 (a)      3.81          5.55
-accepted time points                    11,856        12,656        10,944        24,334        11,326        12,405
-rejected time points                    not printed   4,511         3,834         not printed   3,805         4,450
-steps at the busiest judged event       744           738           684           745           685           686
-VG peak over its final value            not printed   not printed   not printed   30.6 %        1.01 %        0.95 %
+CPU, s                                  398           248           74            767 (a)       80            59
+CPU a simulated us, s                   6.63          4.23          1.26          6.40 (a)      1.08          1.00
+accepted time points                    11,856        12,654        5,819         24,334        6,589         6,245
+rejected time points                    not printed   4,509         1,099         not printed   1,137         1,297
+steps at the busiest judged event       744           738           226           745           229           226
+VG peak over its final value            not printed   not printed   not printed   30.6 %        1.01 %        0.96 %
 ======================================  ============  ============  ============  ============  ============  ============
 
 (a) The whole ``signoff sim`` process, which includes loading the netlist and
 the measurement; the deck of that tree printed no CPU time of its own.
 
-The runs are those at slow (ss, 1.4 V, 1.08 V, -20 C). Before: ``signoff sim
-signoff/mocwakeclock.toml osc --corner slow`` and ``wake --corner slow`` on
-the previous landing. After: the co-simulated ``osc`` and both ``wake`` runs
-come from ``signoff run -j 8 signoff/mocwakeclock.toml`` of this tree on
-2026-12-24 (with the transistor runs at a 40 ns step limit, since set back to
-20 ns), and the transistor ``osc`` run from ``signoff sim ... osc --corner
-slow`` after that change. Each event is counted from the run's own waveform
-over the accepted time points within 50 ns of a clock edge.
-
-The co-simulated sequencer takes about 330 PSP devices out of the run and cuts
-the CPU time of a simulated microsecond by about 40 %. The steps of an event
-hardly move (684 against 744), because the bursts come from the level shifters,
-the sense cells and the comparator's recovery, which stay transistors, and the
-boundary buffers add edges of their own. The VG preset and the settled stop
-shorten every run, which is where most of the saving in the sign-off comes
-from.
+Before: ``signoff sim signoff/mocwakeclock.toml osc --corner slow`` and
+``wake --corner slow`` on the previous landing's tree. Each event is counted
+from the run's own waveform over the accepted time points within 50 ns of a
+clock edge. The transistor ``osc`` run keeps 1e-16 C and shows what the
+co-simulated sequencer, the default charge tolerance and the fewer devices
+save together: a co-simulated microsecond costs about a third of a
+transistor one, and an event about 230 steps against 740.
 
 Sign-off total
 --------------
 
-The sign-off run named above made 89 whole-circuit transients and simulated
-6,426 us in them for 427 CPU-minutes, 3.7 to 4.1 s a simulated microsecond on
-average by bench. ``ftemp`` alone, at three corners and ten samples, took
-65 runs and 288 CPU-minutes. The whole run took 62.7 minutes and 457
-CPU-minutes on 8 cores.
+The clean-clone ``.ci/run`` of commit 67ec724 on 2026-12-24 took 19 min 12 s
+of wall time and 135.5 CPU-minutes on 8 cores, as it printed them, and
+ended SIGNOFF OPEN with only the rows of parts not built yet open. Its
+whole-circuit command benches made 92 transients and simulated 6,972 us in
+them for 115.4 CPU-minutes, 0.82 to 0.92 s a simulated microsecond on average
+by co-simulated bench (from each run's own line in the benches' logs):
 
-=========  ====  =============  ============
-Bench      Runs  Simulated, us  CPU, minutes
-=========  ====  =============  ============
-ftemp      65    4,218          288.4
-trim       3     686            42.5
-push       9     521            35.9
-wake       6     457            28.8
-osc        4     323            21.6
-codestep   2     222            9.9
-=========  ====  =============  ============
+=========  ====  =============  ============  ===================
+Bench      Runs  Simulated, us  CPU, minutes  Busiest event, steps
+=========  ====  =============  ============  ===================
+ftemp      65    4,513          69.1          236
+osc        6     470            17.6          738 (transistor), 226
+trim       3     686            9.4           235
+push       9     537            8.3           229
+wake       7     545            7.8           229
+codestep   2     222            3.1           226
+=========  ====  =============  ============  ===================
 
-The aims of 1.5 s a simulated microsecond and 200 steps an event at slow are
-missed by about 2.5 and 3.4 times, and the sign-off's CPU time by the same
-margin. A machine with two cores would need about four hours. The plan's next
-step is the level shifters: fewer shifter edges an event, and cheaper shifters
-for the six trim lines that stay static in every run but ``codestep``.
+``osc`` holds half of that for its three transistor runs. The deck benches
+``power`` and ``pd`` (transistor sequencer) and the block benches take the
+rest of the sign-off. At the same CPU time a 2-core machine would need at
+least 68 minutes for the whole ``.ci/run``.
+
+The aims of 1.5 s a simulated microsecond and 40 minutes and 180 CPU-minutes
+are met. The aim of at most 200 steps an event is not: the busiest judged
+event of a co-simulated run takes 215 to 236 steps, against 200, after the
+four attempts above. Each event is a chain of about 50 node transitions, in
+three round trips from the sequencer through the level shifters and back
+through the sense cells, which keep the switch controls from overlapping
+(whole-circuit-step-bursts.rst).

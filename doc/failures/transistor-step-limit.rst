@@ -28,3 +28,7 @@ The step limit follows the top (``STEP_LIMIT`` in
 in the landed runs, and 40 ns in co-simulation. ``power`` is back at 20 ns.
 With that, ``osc`` ran at tt, slow and fast and ``power`` at tt (``signoff
 sim``), and ``cosim_frequency`` reads 0.0068, 0.0029 and 0.0113 %.
+
+The co-simulated runs later moved to the default charge tolerance, which
+needs the 20 ns limit as well (cosim-preset-nan.rst), so both tops now run
+at 20 ns.

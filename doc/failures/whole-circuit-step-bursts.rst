@@ -81,3 +81,27 @@ is 40 ns in co-simulation and 20 ns with the transistor sequencer
 simulated microsecond, with eight to ten simulations at once on 8 cores
 (doc/simulation-cost.rst).
 
+With the sequencer's cells out of the co-simulated runs, the looser settings
+of the table above were tried again on them. The runs were ``ngspice -b`` on
+a copy of the co-simulated deck that ``signoff sim`` wrote for ``wake`` at
+slow, changed to code 32 with PD falling at 0.2 us and run for 45 us from
+zero, five to seven at once on 8 cores (not committed):
+
+==============================================  ===============  =========  ============  ===========
+Options (co-simulated, slow, code 32, 45 us)    Frequency        CPU, s/us  Accepted       Event steps
+==============================================  ===============  =========  ============  ===========
+``chgtol=1e-16``, 40 ns (the tree's setting)    reference        2.43       8,009         602 to 683
+``chgtol=1e-15``                                +0.001 %         1.85       5,359         371 to 420
+``chgtol=1e-14`` (the default)                  +0.023 %         1.13       3,288         188 to 228
+``reltol=3e-4``                                 -0.003 %         1.99       5,821         411 to 467
+``reltol=1e-3``                                 +0.024 %         1.26       3,934         248 to 289
+``chgtol=1e-14``, 100 ns                        +0.008 %         0.87       2,737         186 to 228
+``chgtol=1e-14``, trapezoidal                   -0.039 %         0.73       2,677         130 to 161
+==============================================  ===============  =========  ============  ===========
+
+At 100 ns and 200 ns the same settings stopped in start-up at tt and fast
+(code 0, 2.1 to 6.2 us), and the trapezoidal run's last two periods were
+still 0.065 % apart at 45 us. The default charge tolerance was taken, first
+at 40 ns and then at 20 ns, after it stopped runs where the reference's
+preset ends (cosim-preset-nan.rst). ``osc`` holds the co-simulated run to the
+transistor one within 0.05 % (row ``cosim_frequency``).
