@@ -28,6 +28,6 @@ Runs after the change (``signoff sim``, schematic):
 - ``lshift`` at tt, slow and fast: both shifters rest at VDDA 1 us after
   VDDD is removed, from either state (rows ``shifter_safe_state`` and
   ``trim_shifter_safe_state``). The latch-only shifter, loaded with the two
-  4 um switch gates of trim bit 5, switches in 8.0 to 12.2 ns, against 2.5 to
+  4 um switch gates of trim bit 5, switches in 6.1 to 12.2 ns, against 2.5 to
   3.8 ns for the full one. The detector itself draws 0.02 nA at fast with VDDD
   up.
