@@ -305,17 +305,21 @@ class Run:
             self.fail(f"would pass the cap of {CAP_US:g} us")
         lines = ["delete all", f"stop when time > {until_us:g}u"]
         lines.append("resume" if self.started else f"tran 5n {CAP_US:g}u 0 {STEP_LIMIT[self.top]} uic")
-        lines += ["let mocwakeclock_end = time[length(time)-1]", "echo mocwakeclock_end = $&mocwakeclock_end"]
         self.started = True
-        answer = self.command(*lines)
-        ends = [line.split("=", 1)[1] for line in answer if line.startswith("mocwakeclock_end =")]
-        try:
-            end_us = 1e6 * float(ends[-1])
-        except (IndexError, ValueError):
-            self.fail("no end time after the transient")
+        end_us = 1e6 * self.value("mocwakeclock_end", "time[length(time)-1]", "no end time after the transient",
+                                  *lines)
         if end_us < until_us - 1e-3:
             self.fail(f"the transient ended at {end_us:.3f} us before {until_us:g} us")
         self.now_us = end_us
+
+    def value(self, name, expression, failure, *before):
+        """Send the lines before, then the value of an ngspice expression as a float; fail with failure."""
+        answer = self.command(*before, f"let {name} = {expression}", f"echo {name} = $&{name}")
+        values = [line.split("=", 1)[1] for line in answer if line.startswith(f"{name} =")]
+        try:
+            return float(values[-1])
+        except (IndexError, ValueError):
+            self.fail(failure)
 
     def wave(self):
         self.command(f"wrdata {os.path.basename(self.wave_path)} "

@@ -82,12 +82,7 @@ def osc_run(session, top, temp):
 
 def capacitor_vth(run):
     """Threshold of the capacitor device at the run's last time point, from its PSP model."""
-    answer = run.command(f"let mocwakeclock_vth = {CAP_VTH}", "echo mocwakeclock_vth = $&mocwakeclock_vth")
-    values = [line.split("=", 1)[1] for line in answer if line.startswith("mocwakeclock_vth =")]
-    try:
-        return float(values[-1])
-    except (IndexError, ValueError):
-        run.fail(f"no threshold read from {CAP_VTH}")
+    return run.value("mocwakeclock_vth", CAP_VTH, f"no threshold read from {CAP_VTH}")
 
 
 def overdrive_figures(record, ramps, span_s, vth):
