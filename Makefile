@@ -61,9 +61,10 @@ curve: setup netlist
 # The scan leaves the carry rows of the trim bench unmeasured, so its verdict is
 # not used. The page generator fails on a log without the whole table.
 SCAN_OUT := build/scan
+SCAN_JOBS ?= 4
 
 scan: setup netlist
-	MOCWAKECLOCK_SCAN=1 signoff sim $(CONFIG) trim --corner tt --samples 0 -j 4 --out $(SCAN_OUT); \
+	MOCWAKECLOCK_SCAN=1 MOCWAKECLOCK_SCAN_JOBS=$(SCAN_JOBS) signoff sim $(CONFIG) trim --corner tt --samples 0 -j 4 --out $(SCAN_OUT); \
 	  $(PYTHON) scripts/scan_page.py $(SCAN_OUT)/spec/trim doc/trim-scan.rst
 
 # block benches and the whole circuit at the crossings of the ranges, outside CI

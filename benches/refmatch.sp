@@ -65,6 +65,26 @@ op
 let value = -i(vref1)
 set sample_hot = $&value
 
+* I_A of this sample at code 31 and 27 C, for the step across the major carry
+option temp=27
+let value = v(vdda)
+set high = $&value
+alter vt5 dc = 0
+alter vtn5 dc = $high
+foreach bit 4 3 2 1 0
+  alter vt$bit dc = $high
+  alter vtn$bit dc = 0
+end
+op
+let value = -i(vref1)
+set sample_31 = $&value
+alter vt5 dc = $high
+alter vtn5 dc = 0
+foreach bit 4 3 2 1 0
+  alter vt$bit dc = 0
+  alter vtn$bit dc = $high
+end
+
 * the same three points with the mismatch coefficients cleared
 * A run without mismatch has nothing to clear, and its drift is zero by definition.
 set nominal_27 = $sample_27
@@ -108,11 +128,13 @@ if drift_hot_pct > drift_cold_pct
   let drift_pct = drift_hot_pct
 end
 let opamp_offset_mv = 1000*($sample_offset - $nominal_offset)
+let carry_step_pct = 100*($sample_27/$sample_31 - 1)
 echo "ia_na = $&ia_na"
 echo "ia_error_pct = $&ia_error_pct"
 echo "drift_cold_pct = $&drift_cold_pct"
 echo "drift_hot_pct = $&drift_hot_pct"
 echo "drift_pct = $&drift_pct"
 echo "opamp_offset_mv = $&opamp_offset_mv"
+echo "carry_step_pct = $&carry_step_pct"
 .endc
 .end

@@ -241,6 +241,21 @@ def test_scan_steps_every_code_once_in_order_in_sixteen_runs(bench, capsys, monk
     assert figures["range_low_pct"] == pytest.approx(-32.0, abs=0.02)
     assert figures["first_period_error_max_pct"] == pytest.approx(100 * pipe_bench.STEP_ERROR, abs=0.01)
     assert figures["codes"] == 64 and figures["runs"] == 16
+    assert "scan: 16 runs, 4 at a time" in out
+
+
+def test_scan_runs_as_many_chunks_at_once_as_it_is_given(monkeypatch):
+    monkeypatch.setenv("MOCWAKECLOCK_SCAN_JOBS", "2")
+    assert trim.scan_jobs() == 2
+    monkeypatch.delenv("MOCWAKECLOCK_SCAN_JOBS")
+    assert trim.scan_jobs() == 4
+
+
+@pytest.mark.parametrize("text", ["0", "-1", "four", ""])
+def test_scan_refuses_a_job_count_that_is_not_a_count(monkeypatch, text):
+    monkeypatch.setenv("MOCWAKECLOCK_SCAN_JOBS", text)
+    with pytest.raises(SimulationError, match="not a count of runs"):
+        trim.scan_jobs()
 
 
 def test_scan_chunk_fits_under_the_cap():
@@ -307,6 +322,8 @@ def test_ftemp_trims_then_runs_four_more_temperatures(bench, tmp_path, monkeypat
         freq = law_khz(31, 30.6, 0.01) if temp == 27.0 else settled_khz(31, 30.6, 0.01, temp)
         assert float(printed[trim.temp_name("freq", temp, "khz")]) == pytest.approx(freq, rel=1e-5)
     assert float(printed["trim_error_pct"]) == pytest.approx(0.4, abs=1e-3)
+    assert printed["start_code"] == "28"
+    assert float(printed["start_freq_khz"]) == pytest.approx(settled_khz(28, 30.6, 0.01), rel=1e-5)
     assert float(printed["runs"]) == 5 and float(printed["codes"]) == 8
 
     # The trim residual of 0.4 % shows at every temperature

@@ -220,6 +220,13 @@ def scan_chunk(session, chunk):
     return found
 
 
+def scan_jobs():
+    text = os.environ.get("MOCWAKECLOCK_SCAN_JOBS", "4")
+    if not text.isdigit() or int(text) < 1:
+        raise SimulationError(f"MOCWAKECLOCK_SCAN_JOBS={text} is not a count of runs")
+    return int(text)
+
+
 def command_scan(args, session=None):
     session = session or Session("scan")
     print(corner_line("scan"), flush=True)
@@ -228,9 +235,11 @@ def command_scan(args, session=None):
         raise SimulationError("not run by signoff: SIGNOFF_NETLIST unset")
     print(f"scan: mobcore {netlist_kind(netlist)}", flush=True)
 
-    # Step each chunk of codes through one run, the chunks side by side
+    # Step each chunk of codes through one run, a few chunks side by side
     chunks = split_codes(range(64), SCAN_CHUNKS)
-    with ThreadPoolExecutor(len(chunks)) as pool:
+    jobs = scan_jobs()
+    print(f"scan: {len(chunks)} runs, {jobs} at a time", flush=True)
+    with ThreadPoolExecutor(jobs) as pool:
         found = [figures for part in pool.map(lambda chunk: scan_chunk(session, chunk), chunks)
                  for figures in part]
     if len(found) != 64:
@@ -338,7 +347,8 @@ def command_ftemp(args, session=None):
 
     # Print the sweep first, so that publish can read it
     figures = [("code", code), ("estimate", guess), ("bracketed", bracketed), ("quarter_step", confirmed),
-               ("trim_error_pct", error_pct(found[TRIM_TEMP]["freq_khz"]))]
+               ("trim_error_pct", error_pct(found[TRIM_TEMP]["freq_khz"])),
+               ("start_code", START_CODE), ("start_freq_khz", known[START_CODE]["freq_khz"])]
     figures += [(temp_name("freq", temp, "khz"), freq) for temp, freq in zip(SWEEP_TEMPS, freqs)]
     figures += settle_figures(list(known.values()) + [found[temp] for temp in SWEEP_TEMPS
                                                       if temp != TRIM_TEMP], session)
