@@ -4,6 +4,7 @@
 import glob
 import os
 import re
+import subprocess
 import sys
 import textwrap
 
@@ -13,6 +14,7 @@ NETLIST = re.compile(r"^scan: mobcore (extracted by Magic|schematic)$")
 CODE = re.compile(r"^scan_\d+: code +(\d+) at (\S+) C: ([0-9.]+) kHz, settle_spread_pct (\S+) over (\d+) periods")
 ROW = re.compile(r"^scan: +(\d+) +([0-9.]+) *([-+][0-9.]+)?$")
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
+JOBS = re.compile(r"^scan: (\d+) runs, (\d+) at a time$")
 NEEDED = ["step_max_pct", "step_max_code", "step_min_pct", "step_min_code", "range_low_pct",
           "range_high_pct", "settle_spread_pct", "settle_periods", "runs", "cpu_s"]
 
@@ -43,6 +45,8 @@ def read_log(path):
             result["condition"] = match.groups()
         elif match := NETLIST.match(line):
             result["netlist"] = match.group(1)
+        elif match := JOBS.match(line):
+            result["jobs"] = int(match.group(2))
         elif match := CODE.match(line):
             code = int(match.group(1))
             result["codes"][code] = (float(match.group(2)), float(match.group(4)), int(match.group(5)))
@@ -101,6 +105,23 @@ def netlist_text(extracted, schematic):
     return " and ".join(parts)
 
 
+def side_by_side(result, runs):
+    jobs = result.get("jobs")
+    if jobs is None or jobs >= runs:
+        return "All of them ran side by side."
+    return f"Up to {jobs} of them ran side by side."
+
+
+def git_state():
+    """Commit of the tree that the page is written in, and whether its sources were changed."""
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
+    if head.returncode != 0:
+        raise PageError("cannot read the commit: not a git checkout")
+    changed = subprocess.run(["git", "status", "--porcelain", "--", "cells", "benches", "python", "rtl", "signoff"],
+                             capture_output=True, text=True).stdout.strip()
+    return head.stdout.strip() + (" with local changes to its sources" if changed else "")
+
+
 def page(result, log):
     corner, process, vdda, vddd, seed = result["condition"]
     figures = result["figures"]
@@ -122,14 +143,14 @@ def page(result, log):
         "then writes this page with ``scripts/scan_page.py``. The verdict that signoff prints for the "
         "run is not used, because the scan leaves the carry rows of the trim bench unmeasured.",
         f"The codes are split into {runs} contiguous chunks, and each chunk is one ngspice transient "
-        "with the sequencer in Icarus co-simulation. The transients run side by side. The first code "
+        f"with the sequencer in Icarus co-simulation. {side_by_side(result, runs)} The first code "
         "of a chunk is held until its periods are shown settled. The host then steps TRIM to the next "
         "code, and the sequencer latches it at the next half-period boundary. The first full period "
         "after a step is discarded, because it can hold up to half a period on the old code. The run "
         "is checked once a period, and the code is judged on its last two full periods once they agree "
         "within 0.02 %. A code that has not settled by the run's cap fails the scan, which names it.",
         "## Result",
-        f"The figures below come from one run: {run}. It took {figures['cpu_s'] / 3600:.1f} CPU-hours. "
+        f"The figures below come from one run at commit {result['commit']}: {run}. It took {figures['cpu_s'] / 3600:.1f} CPU-hours. "
         "Each frequency is the mean of the two judged periods of its code. Other corners, supplies "
         "and temperatures were not scanned.",
     ]
@@ -175,6 +196,7 @@ def main(argv):
     try:
         log = find_log(folder)
         result = read_log(log)
+        result["commit"] = git_state()
         result["blocks"] = read_blocks(os.path.join(os.path.dirname(log), "cells.spice"))
         if ("mobcore" in result["blocks"][0]) != (result["netlist"] == "extracted by Magic"):
             raise PageError(f"{log}: the scan names mobcore {result['netlist']}, its netlist does not")

@@ -528,12 +528,14 @@ def linear_array(code, temp):
     return 80.0 + 0.64 * code
 
 
-def scan_log(tmp_path, netlist="extracted by Magic", drop=None, error=None):
+def scan_log(tmp_path, netlist="extracted by Magic", drop=None, error=None, jobs=None):
     freqs = {code: linear_array(code, 27.0) for code in range(64)}
     steps, figures = trim.scan_figures(freqs)
     lines = ["trim: MOCWAKECLOCK_SCAN=1, scanning all 64 codes in place of the trim search",
              "scan at corner tt, process tt, VDDA 1.5 V, VDDD 1.2 V, seed none",
              f"scan: mobcore {netlist}"]
+    if jobs:
+        lines.append(f"scan: 16 runs, {jobs} at a time")
     for code in range(64):
         lines.append(f"scan_{code // 4}: code {code:2d} at 27 C: {freqs[code]:.4f} kHz, "
                      f"settle_spread_pct 0.00{code % 9 + 1} over 2 periods, judged to 60.0 us")
@@ -566,10 +568,18 @@ def test_scan_page_names_its_run_and_generator_and_lists_every_code(tmp_path, ca
     assert ("bench trim (scan), corner tt, process tt, VDDA 1.5 V, VDDD 1.2 V, 27 C, mobcore extracted "
             "by Magic and opamp, sequencer as schematics." in words)
     assert "2.5 CPU-hours" in words
+    assert re.search(r"come from one run at commit [0-9a-f]{7,}", words)
+    assert "All of them ran side by side." in words
     assert re.search(r"^Monotonic +yes$", text, re.MULTILINE)
     assert re.search(r"^63 +120\.3200 +0\.0010$", text, re.MULTILINE)
     assert re.search(r"^31 +99\.8400 +\+0\.6369 +0\.0050$", text, re.MULTILINE)
     assert "wrote" in capsys.readouterr().out
+
+
+def test_scan_page_says_how_many_runs_went_side_by_side(tmp_path):
+    page = tmp_path / "trim-scan.rst"
+    assert load_scan_page().main(["scan_page.py", str(scan_log(tmp_path, jobs=4)), str(page)]) == 0
+    assert "Up to 4 of them ran side by side." in " ".join(page.read_text().split())
 
 
 def test_scan_page_of_a_schematic_run_says_so(tmp_path):

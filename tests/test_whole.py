@@ -151,6 +151,17 @@ def test_osc_difference_in_both_orders(bench, cosim_pct):
     assert figures["cosim_duty_diff_pts"] == pytest.approx(0.0, abs=1e-3)
 
 
+def test_osc_runs_its_tail_on_until_its_last_two_periods_agree(bench):
+    # A period 0.05 % long two periods after the first settled pair
+    bench.set(glitch=10)
+    figures = dict(whole.command_osc(None))
+    edges = wake_edges_us(period_us(32), 16)
+    assert edges[13] < figures["sim_us"] < edges[15]
+    assert edges[13] < figures["cosim_sim_us"] < edges[15]
+    assert figures["settle_spread_pct"] <= 0.02 and figures["cosim_settle_spread_pct"] <= 0.02
+    assert figures["freq_khz"] == pytest.approx(pair_khz(period_us(32), 11), rel=1e-6)
+
+
 def test_osc_without_the_capacitor_threshold_fails(bench, capsys):
     bench.set(fail="novth")
     assert whole.main(["osc"]) == 1

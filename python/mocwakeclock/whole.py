@@ -67,15 +67,15 @@ def osc_run(session, top, temp):
     settled = run.settle()
     report(run.name, MID_CODE, temp, settled)
 
-    # Run two more periods, so that the two runs compare on tails that have settled further
-    run.advance(run.now_us + OSC_EXTRA_PERIODS * settled["period_us"])
-    record = run.wave()
-    try:
-        figures = dict(measure.measure_osc(record, "clk", CHOP, periods=2))
-        if ramps:
-            figures.update(overdrive_figures(record, ramps, 2e-6 * figures["period_us"], capacitor_vth(run)))
-    except measure.MeasureError as error:
-        run.fail(str(error))
+    # Run at least two more periods, so that the two runs compare on tails that have settled further
+    # A tail whose last two periods disagree by more than the settled limit runs on a period at a time.
+    tail = lambda record: dict(measure.measure_osc(record, "clk", CHOP, periods=2))
+    figures = run.until(tail, run.now_us + OSC_EXTRA_PERIODS * settled["period_us"], settled["period_us"])
+    if ramps:
+        try:
+            figures.update(overdrive_figures(run.wave(), ramps, 2e-6 * figures["period_us"], capacitor_vth(run)))
+        except measure.MeasureError as error:
+            run.fail(str(error))
     run.finish()
     return run, figures
 

@@ -35,6 +35,8 @@ COSIM_PCT = float(os.environ.get("FAKE_COSIM_PCT", "0"))
 COSIM_DUTY = float(os.environ.get("FAKE_COSIM_DUTY", "0"))
 MODE = os.environ.get("FAKE_MODE", "")
 FAIL_AT = int(os.environ.get("FAKE_FAIL_AT", "1"))
+GLITCH = int(os.environ.get("FAKE_GLITCH", "-1"))
+GLITCH_ERROR = 0.0005
 
 
 def say(text=""):
@@ -122,6 +124,8 @@ class Transient:
             error = WAKE_ERROR * WAKE_RATIO ** index
             if MODE == "drift":
                 error += DRIFT * (-1) ** index
+            if index == GLITCH:
+                error += GLITCH_ERROR
             if self.periods and code != self.periods[-1][3]:
                 error += STEP_ERROR
             length = self.base_period(code) * (1.0 + error)

@@ -9,7 +9,7 @@ from mocwakeclock import spicerun
 
 STANDIN = Path(__file__).with_name("ngspice_pipe.py")
 KNOBS = ["FAKE_PERIOD_US", "FAKE_CENTER", "FAKE_STEP", "FAKE_COSIM_PCT", "FAKE_COSIM_DUTY", "FAKE_MODE",
-         "FAKE_FAIL", "FAKE_FAIL_AT", "FAKE_FAIL_DECK"]
+         "FAKE_FAIL", "FAKE_FAIL_AT", "FAKE_FAIL_DECK", "FAKE_GLITCH"]
 
 # Law of the stand-in's settled period, as in ngspice_pipe.py
 PERIOD_US = 10.0
