@@ -83,10 +83,10 @@ XKIN PRESETB PRESET VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2
 * The extra replica leg takes the VC preset current at the replica's density, so VC lands near its level.
 XKGP VG BIASO KG VDDA sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ about 16 bias units, charges VG and the Miller capacitor fast
 XKGS KG PRESETB VDDA VDDA sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ switch
-XKCP VC BIASO KC VDDA sg13_hv_pmos w=64u l=1u ng=16 as=21.8p ad=21.8p ps=138.9u pd=138.9u $ about 256 bias units into VC, so VC leads VG over the splitter's 11,000 um2 of gate
-XKCS KC PRESETB VDDA VDDA sg13_hv_pmos w=16u l=0.5u ng=4 as=5.44p ad=5.44p ps=36u pd=36u $ switch, small drop at XKCP's current
-XKR VC VC KR VSS sg13_hv_nmos w=204.8u l=1u ng=32 as=69.6p ad=69.6p ps=435.2u pd=435.2u $ XCR density at 256 I1, short for a small load on VC
-XKR1 KR VC KR1 VSS sg13_hv_nmos w=38.4u l=10u ng=16 as=13.1p ad=13.1p ps=87.5u pd=87.5u $ replica stack W/L at 256 I1
+XKCP VC BIASO KC VDDA sg13_hv_pmos w=32u l=1u ng=8 as=10.9p ad=10.9p ps=69.4u pd=69.4u $ about 128 bias units into VC, for the splitter's 11,000 um2 of gate
+XKCS KC PRESETB VDDA VDDA sg13_hv_pmos w=8u l=0.5u ng=2 as=2.72p ad=2.72p ps=17.4u pd=17.4u $ switch, small drop at XKCP's current
+XKR VC VC KR VSS sg13_hv_nmos w=102.4u l=1u ng=16 as=34.8p ad=34.8p ps=217.6u pd=217.6u $ XCR density at 128 I1, short for a small load on VC
+XKR1 KR VC KR1 VSS sg13_hv_nmos w=19.2u l=10u ng=8 as=6.53p ad=6.53p ps=43.8u pd=43.8u $ replica stack W/L at 128 I1
 XKRS KR1 PRESET VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ switch, small gate load on the weakly driven PRESET
 XKDN D1 VG KS1 VSS sg13_hv_nmos w=0.4u l=10u ng=1 as=0.14p ad=0.14p ps=1.48u pd=1.48u $ about one I1 more, pulls D1 from VDDA
 XKDW KS1 PRESET VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ switch

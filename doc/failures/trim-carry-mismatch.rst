@@ -32,13 +32,15 @@ The splitter gates now put about 11,000 um2 of gate on VC, eight times as
 much as before. At wake the VC preset then came too late: VG overshot 67 % at
 tt (``refwake``, schematic), because the cascodes blocked M1 until VC arrived
 and the amplifier kept raising VG. The preset current into VC and its replica
-leg went from 16 to 256 bias units, and the main replica from 2 I1 to 8 I1, so
-that VC also settles fast after the preset. Widening the replica leg's switch
-as well put 16 times the gate load on PRESET, which has a weak pull-up, and
-left 12 % of overshoot at fast. That switch stays at 2 um / 0.5 um. The
-replica keeps fingers of the old width, because 8 um fingers moved NR and
-left the M1 stack 35 mV of headroom at fast (``refdc``).
+leg went from 16 to 128 bias units, and the main replica from 2 I1 to 8 I1, so
+that VC also settles fast after the preset. The replica keeps fingers of the
+old width, because 8 um fingers moved NR and left the M1 stack 35 mV of
+headroom at fast (``refdc``).
 
-``refwake`` now shows 3.9 %, 0.9 % and 7.8 % of overshoot at tt, slow and
-fast, and the active power at tt rose from 7.27 uW to 8.36 uW (``power``,
-``signoff sim``, schematic).
+Two sizings of the preset were dropped on the way. Widening the replica leg's
+switch with the leg put 16 times the gate load on PRESET, which has a weak
+pull-up, and left 12 % of overshoot at fast, so that switch stays at
+2 um / 0.5 um. A preset of 256 bias units gave 7.8 % at fast, but a
+co-simulated scan run at tt, code 36, stopped with "Timestep too small" at
+3.14 us, where PRESET switched the 256-unit source onto VC. At 128 units the
+same deck runs through.

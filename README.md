@@ -107,7 +107,7 @@ Both commands install the Python packages they need. `make ci` synthesises the s
 
 `make curve` refits the published typical f(T) curve in `data/ftemp_typical.json` from a fresh typical `ftemp` run. Run it after any change that moves the frequency, and commit the file. The row `curve_fresh` fails when the file no longer matches the circuit.
 
-`make reference` runs the reference at DC (`reference/reference.toml`: headroom, supply, I_A spread and drift, amplifier offset, and a planted circuit fault). It needs over an hour of CPU and is not part of CI. `make scan` runs all 64 trim codes at tt on settled periods, in sixteen co-simulated runs side by side, and writes `doc/trim-scan.rst`. `make crossings` runs the block benches and `osc` at the crossings of the supply, temperature, process and passive ranges and writes `doc/crossings.rst`. Neither is part of CI. `make layout` builds the GDS of the drawn core from `layout/mobcore.tcl`, and `make layout-png` its picture in `doc/`.
+`make reference` runs the reference at DC (`reference/reference.toml`: headroom, supply, I_A spread and drift, amplifier offset, the step of I_A across the major carry over the mismatch samples, and a planted circuit fault). It needs over an hour of CPU and is not part of CI. `make scan` runs all 64 trim codes at tt on settled periods, in sixteen co-simulated runs, four at a time unless `SCAN_JOBS` asks for another count, and writes `doc/trim-scan.rst`. `make crossings` runs the block benches and `osc` at the crossings of the supply, temperature, process and passive ranges and writes `doc/crossings.rst`. Neither is part of CI. `make layout` builds the GDS of the drawn core from `layout/mobcore.tcl`, and `make layout-png` its picture in `doc/`.
 
 ## Layout of the tree
 
