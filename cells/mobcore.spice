@@ -38,21 +38,18 @@ XTA2 NTA1 VG NTA2 VSS sg13_hv_nmos w=3.2u l=10u ng=2 as=1.09p ad=1.09p ps=7.76u 
 XTA3 NTA2 VG NTA3 VSS sg13_hv_nmos w=3.2u l=10u ng=2 as=1.09p ad=1.09p ps=7.76u pd=7.76u $ as XTA1
 XTA4 NTA3 VG VSS VSS sg13_hv_nmos w=3.2u l=10u ng=2 as=1.09p ad=1.09p ps=7.76u pd=7.76u $ as XTA1
 
-* splitter A, unit 8u/10u, gates on VC
-* Common gate and source make the split follow unit count. The carry 31 to 32 moves 63 units, so its error
-* is about sqrt(63) unit sigmas. A unit of 80 um2 has 0.78 mV sigma of VT at 7 mV um, 2.3 % of its current
-* in weak inversion, so the carry holds 0.70 % within about 0.13 % sigma. The 1u/10u unit gave 0.36 %
-* (refmatch over the ten samples at tt, schematic).
-XSA5 TA5 VC SA VSS sg13_hv_nmos w=256u l=10u ng=32 as=87p ad=87p ps=533.8u pd=533.8u $ 32 units
-XSA4 TA4 VC SA VSS sg13_hv_nmos w=128u l=10u ng=16 as=43.5p ad=43.5p ps=266.9u pd=266.9u $ 16 units
-XSA3 TA3 VC SA VSS sg13_hv_nmos w=64u l=10u ng=8 as=21.8p ad=21.8p ps=133.4u pd=133.4u $ 8 units
-XSA2 TA2 VC SA VSS sg13_hv_nmos w=32u l=10u ng=4 as=10.9p ad=10.9p ps=66.72u pd=66.72u $ 4 units
-XSA1 TA1 VC SA VSS sg13_hv_nmos w=16u l=10u ng=2 as=5.44p ad=5.44p ps=33.36u pd=33.36u $ 2 units
-XSA0 TA0 VC SA VSS sg13_hv_nmos w=8u l=10u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 1 units
+* splitter A, unit 1u/10u, gates on VC
+* Common gate and source make the split follow unit count. The long unit keeps SA within about 60 mV of N1.
+XSA5 TA5 VC SA VSS sg13_hv_nmos w=32u l=10u ng=32 as=10.9p ad=10.9p ps=85.8u pd=85.8u $ 32 units
+XSA4 TA4 VC SA VSS sg13_hv_nmos w=16u l=10u ng=16 as=5.44p ad=5.44p ps=42.9u pd=42.9u $ 16 units
+XSA3 TA3 VC SA VSS sg13_hv_nmos w=8u l=10u ng=8 as=2.72p ad=2.72p ps=21.4u pd=21.4u $ 8 units
+XSA2 TA2 VC SA VSS sg13_hv_nmos w=4u l=10u ng=4 as=1.36p ad=1.36p ps=10.7u pd=10.7u $ 4 units
+XSA1 TA1 VC SA VSS sg13_hv_nmos w=2u l=10u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u $ 2 units
+XSA0 TA0 VC SA VSS sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 1 units
 * 4 units always to DA: sets f(32) near 4 I1
-XSAF DA VC SA VSS sg13_hv_nmos w=32u l=10u ng=4 as=10.9p ad=10.9p ps=66.72u pd=66.72u $ 4 units
+XSAF DA VC SA VSS sg13_hv_nmos w=4u l=10u ng=4 as=1.36p ad=1.36p ps=10.7u pd=10.7u $ 4 units
 * 4 units always to DUMP: sets the step
-XSAD DUMP VC SA VSS sg13_hv_nmos w=32u l=10u ng=4 as=10.9p ad=10.9p ps=66.72u pd=66.72u $ 4 units
+XSAD DUMP VC SA VSS sg13_hv_nmos w=4u l=10u ng=4 as=1.36p ad=1.36p ps=10.7u pd=10.7u $ 4 units
 
 * discharge mirror B
 XMB1 NB VG NB1 VSS sg13_hv_nmos w=4.8u l=10u ng=3 as=1.63p ad=1.63p ps=11.6u pd=11.6u $ as XMA1
@@ -68,14 +65,14 @@ XTB3 NTB2 VG NTB3 VSS sg13_hv_nmos w=3.2u l=10u ng=2 as=1.09p ad=1.09p ps=7.76u 
 XTB4 NTB3 VG VSS VSS sg13_hv_nmos w=3.2u l=10u ng=2 as=1.09p ad=1.09p ps=7.76u pd=7.76u $ as XTB1
 
 * splitter B
-XSB5 TB5 VC SB VSS sg13_hv_nmos w=256u l=10u ng=32 as=87p ad=87p ps=533.8u pd=533.8u $ 32 units
-XSB4 TB4 VC SB VSS sg13_hv_nmos w=128u l=10u ng=16 as=43.5p ad=43.5p ps=266.9u pd=266.9u $ 16 units
-XSB3 TB3 VC SB VSS sg13_hv_nmos w=64u l=10u ng=8 as=21.8p ad=21.8p ps=133.4u pd=133.4u $ 8 units
-XSB2 TB2 VC SB VSS sg13_hv_nmos w=32u l=10u ng=4 as=10.9p ad=10.9p ps=66.72u pd=66.72u $ 4 units
-XSB1 TB1 VC SB VSS sg13_hv_nmos w=16u l=10u ng=2 as=5.44p ad=5.44p ps=33.36u pd=33.36u $ 2 units
-XSB0 TB0 VC SB VSS sg13_hv_nmos w=8u l=10u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 1 units
-XSBF DB VC SB VSS sg13_hv_nmos w=32u l=10u ng=4 as=10.9p ad=10.9p ps=66.72u pd=66.72u $ 4 units
-XSBD DUMP VC SB VSS sg13_hv_nmos w=32u l=10u ng=4 as=10.9p ad=10.9p ps=66.72u pd=66.72u $ 4 units
+XSB5 TB5 VC SB VSS sg13_hv_nmos w=32u l=10u ng=32 as=10.9p ad=10.9p ps=85.8u pd=85.8u $ 32 units
+XSB4 TB4 VC SB VSS sg13_hv_nmos w=16u l=10u ng=16 as=5.44p ad=5.44p ps=42.9u pd=42.9u $ 16 units
+XSB3 TB3 VC SB VSS sg13_hv_nmos w=8u l=10u ng=8 as=2.72p ad=2.72p ps=21.4u pd=21.4u $ 8 units
+XSB2 TB2 VC SB VSS sg13_hv_nmos w=4u l=10u ng=4 as=1.36p ad=1.36p ps=10.7u pd=10.7u $ 4 units
+XSB1 TB1 VC SB VSS sg13_hv_nmos w=2u l=10u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u $ 2 units
+XSB0 TB0 VC SB VSS sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 1 units
+XSBF DB VC SB VSS sg13_hv_nmos w=4u l=10u ng=4 as=1.36p ad=1.36p ps=10.7u pd=10.7u $ 4 units
+XSBD DUMP VC SB VSS sg13_hv_nmos w=4u l=10u ng=4 as=1.36p ad=1.36p ps=10.7u pd=10.7u $ 4 units
 
 * ramp capacitors, same oxide as M1
 * 30 fingers of 10u/10u give 12.6 pF at 1.25 V, with 0.5 V of overdrive left at ss, -20 C

@@ -20,19 +20,19 @@ XNP2 NP1 VG NP2 VSS sg13_hv_nmos w=1.6u l=10u ng=1 as=0.54p ad=0.54p ps=3.88u pd
 XNP3 NP2 VG NP3 VSS sg13_hv_nmos w=1.6u l=10u ng=1 as=0.54p ad=0.54p ps=3.88u pd=3.88u $ as XNP1
 XNP4 NP3 VG VSS VSS sg13_hv_nmos w=1.6u l=10u ng=1 as=0.54p ad=0.54p ps=3.88u pd=3.88u $ as XNP1
 
-* N cascode bias, replica fed with 8 I1
+* N cascode bias, replica fed with 2 I1
 * The replica stack runs in triode with its gate on VC and holds NR, and with it every stack drain
 * in mobcore, near 0.36 V at every corner and code (refdc). It takes its current from VBP, which comes up with VG.
-XPR VC VBP VDDA VDDA sg13_hv_pmos w=8u l=8u ng=8 as=2.72p ad=2.72p ps=21.4u pd=21.4u $ eight XPBC fingers, so VC settles on the splitter's 11,000 um2 of gate
-XCR VC VC NR VSS sg13_hv_nmos w=32u l=5u ng=8 as=10.9p ad=10.9p ps=69.4u pd=69.4u $ density of XMC1 at 8 I1
-XR1 NR VC NR1 VSS sg13_hv_nmos w=8u l=10u ng=4 as=2.72p ad=2.72p ps=18.72u pd=18.72u $ eight in series, W/L and 2u fingers set NR
-XR2 NR1 VC NR2 VSS sg13_hv_nmos w=8u l=10u ng=4 as=2.72p ad=2.72p ps=18.72u pd=18.72u $ as XR1
-XR3 NR2 VC NR3 VSS sg13_hv_nmos w=8u l=10u ng=4 as=2.72p ad=2.72p ps=18.72u pd=18.72u $ as XR1
-XR4 NR3 VC NR4 VSS sg13_hv_nmos w=8u l=10u ng=4 as=2.72p ad=2.72p ps=18.72u pd=18.72u $ as XR1
-XR5 NR4 VC NR5 VSS sg13_hv_nmos w=8u l=10u ng=4 as=2.72p ad=2.72p ps=18.72u pd=18.72u $ as XR1
-XR6 NR5 VC NR6 VSS sg13_hv_nmos w=8u l=10u ng=4 as=2.72p ad=2.72p ps=18.72u pd=18.72u $ as XR1
-XR7 NR6 VC NR7 VSS sg13_hv_nmos w=8u l=10u ng=4 as=2.72p ad=2.72p ps=18.72u pd=18.72u $ as XR1
-XR8 NR7 VC VSS VSS sg13_hv_nmos w=8u l=10u ng=4 as=2.72p ad=2.72p ps=18.72u pd=18.72u $ as XR1
+XPR VC VBP VDDA VDDA sg13_hv_pmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ twice XPBC
+XCR VC VC NR VSS sg13_hv_nmos w=8u l=5u ng=2 as=2.72p ad=2.72p ps=17.4u pd=17.4u $ density of XMC1 at 2 I1
+XR1 NR VC NR1 VSS sg13_hv_nmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ eight in series, W/L sets NR
+XR2 NR1 VC NR2 VSS sg13_hv_nmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as XR1
+XR3 NR2 VC NR3 VSS sg13_hv_nmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as XR1
+XR4 NR3 VC NR4 VSS sg13_hv_nmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as XR1
+XR5 NR4 VC NR5 VSS sg13_hv_nmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as XR1
+XR6 NR5 VC NR6 VSS sg13_hv_nmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as XR1
+XR7 NR6 VC NR7 VSS sg13_hv_nmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as XR1
+XR8 NR7 VC VSS VSS sg13_hv_nmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as XR1
 
 * loop amplifier drives VG
 * D3S is a separate sense pin so that a bench can open the loop at a gate
@@ -83,11 +83,11 @@ XKIN PRESETB PRESET VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2
 * The extra replica leg takes the VC preset current at the replica's density, so VC lands near its level.
 XKGP VG BIASO KG VDDA sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ about 16 bias units, charges VG and the Miller capacitor fast
 XKGS KG PRESETB VDDA VDDA sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ switch
-XKCP VC BIASO KC VDDA sg13_hv_pmos w=32u l=1u ng=8 as=10.9p ad=10.9p ps=69.4u pd=69.4u $ about 128 bias units into VC, for the splitter's 11,000 um2 of gate
-XKCS KC PRESETB VDDA VDDA sg13_hv_pmos w=8u l=0.5u ng=2 as=2.72p ad=2.72p ps=17.4u pd=17.4u $ switch, small drop at XKCP's current
-XKR VC VC KR VSS sg13_hv_nmos w=102.4u l=1u ng=16 as=34.8p ad=34.8p ps=217.6u pd=217.6u $ XCR density at 128 I1, short for a small load on VC
-XKR1 KR VC KR1 VSS sg13_hv_nmos w=19.2u l=10u ng=8 as=6.53p ad=6.53p ps=43.8u pd=43.8u $ replica stack W/L at 128 I1
-XKRS KR1 PRESET VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ switch, small gate load on the weakly driven PRESET
+XKCP VC BIASO KC VDDA sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ about 16 bias units into VC
+XKCS KC PRESETB VDDA VDDA sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ switch
+XKR VC VC KR VSS sg13_hv_nmos w=12.8u l=1u ng=2 as=4.35p ad=4.35p ps=27u pd=27u $ XCR density at 16 I1, short for a small load on VC
+XKR1 KR VC KR1 VSS sg13_hv_nmos w=2.4u l=10u ng=1 as=0.82p ad=0.82p ps=5.48u pd=5.48u $ replica stack W/L at 16 I1
+XKRS KR1 PRESET VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ switch
 XKDN D1 VG KS1 VSS sg13_hv_nmos w=0.4u l=10u ng=1 as=0.14p ad=0.14p ps=1.48u pd=1.48u $ about one I1 more, pulls D1 from VDDA
 XKDW KS1 PRESET VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ switch
 

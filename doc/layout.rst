@@ -17,7 +17,7 @@ layout or output error.
 Floorplan
 ---------
 
-The core is 17 rows of devices in a cell of 239 um by 247 um. All devices
+The core is 17 rows of devices in a cell of 239 um by 191 um. All devices
 have L = 10 um except the cascodes, and each row is centred on the vertical
 axis of the cell. Rows are listed from the bottom of the cell.
 
@@ -42,7 +42,7 @@ axis of the cell. Rows are listed from the bottom of the cell.
      - reference, mirror and trim source units on VG (M1, M3, MA, MB, TA, TB)
 
 A unit is one instance of the schematic (for example XM13, two fingers of
-1.6 um / 10 um). A splitter piece is two 8 um / 10 um fingers of one bit that
+1.6 um / 10 um). A splitter piece is two 1 um / 10 um fingers of one bit that
 share their source, so XSA5 is 16 pieces and XSA0 is one single finger, which
 is centred in a place of two fingers.
 
@@ -50,7 +50,7 @@ The splitter sits below the VG units with the cascode row at its centre, so
 that DA, DB and DUMP stay within a few rows of XMCA and XMCB, and the cascode
 sources NA, NB and N1 reach the top units of their stacks in row 14 with less
 than 15 fF each. SA and SB connect every piece of their splitter, which gives
-each of them about 180 fF.
+each of them about 150 fF.
 
 The picture below is ``doc/mobcore-layout.png``, drawn from the GDS with the
 kit's KLayout layer colours by ``make layout-png`` (``scripts/layout_png.py``).
@@ -112,7 +112,7 @@ Dummies
 -------
 
 Every splitter row and every VG row ends in a dummy piece at both ends, two
-8 um fingers in the splitter rows and two 1.6 um fingers in the VG rows. A
+1 um fingers in the splitter rows and two 1.6 um fingers in the VG rows. A
 Metal1 plate covers each dummy and ties its gate, source and drain to the tap
 row below it, so the kit's LVS drops them.
 
@@ -141,7 +141,7 @@ strapped to VSS on Metal1 and joined to the VSS trunk at the left edge.
 Every port is a Metal3 label at the top end of its trunk, inside the cell, so
 you connect to it from Metal4 with a Via3 on that trunk end. The table gives
 the top end of each trunk. The cell spans x from -120.2 um to 118.9 um and y
-from -0.05 um to 247.15 um.
+from -0.05 um to 191.15 um.
 
 .. list-table::
    :header-rows: 1
@@ -151,49 +151,49 @@ from -0.05 um to 247.15 um.
      - y (um)
    * - VG
      - 0.00
-     - 239.65
+     - 183.65
    * - VC
      - 0.00
-     - 192.65
+     - 143.65
    * - D1
      - -1.69
-     - 135.45
+     - 107.45
    * - D3
      - -20.96
-     - 215.55
+     - 159.55
    * - DA
      - -9.38
-     - 156.55
+     - 121.55
    * - DB
      - 11.38
-     - 173.85
+     - 131.85
    * - TA5, TB5
      - 13.18, 9.18
-     - 202.45, 205.45
+     - 146.45, 149.45
    * - TA4, TB4
      - 14.18, 8.18
-     - 167.85, 170.85
+     - 125.85, 128.85
    * - TA3, TB3
      - 55.30, 53.30
-     - 150.55, 147.55
+     - 115.55, 112.55
    * - TA2, TB2
      - 33.74, 31.74
-     - 156.55, 153.55
+     - 121.55, 118.55
    * - TA1, TB1
      - 11.38, 11.38
-     - 73.25, 209.15
+     - 66.25, 153.15
    * - TA0, TB0
      - -4.19, -4.19
-     - 191.85, 90.55
+     - 142.85, 76.55
    * - DUMP
      - 10.18
-     - 155.05
+     - 120.05
    * - VA, VB
      - 1.00, -1.00
      - 43.15, 44.65
    * - VSS
      - -119.83
-     - 247.10
+     - 191.10
 
 Sign-off results
 ----------------
@@ -211,11 +211,11 @@ extracted layout, which gave SIGNOFF PASS.
    * - LVS against ``cells/mobcore.spice``
      - 51 devices and 22 ports match, shorted dummies dropped
    * - Area
-     - 59,120 um2 (239 um by 247 um)
+     - 45,727 um2 (239 um by 191 um)
    * - Wiring capacitance, sum over the extracted netlist
-     - 3,184 fF
+     - 2,171 fF
    * - ``ramp_capacitor_match``, limit 0.5 %
-     - 0.020 % at tt, 0.021 % at slow, 0.019 % at fast
+     - 0.020 % at tt, 0.021 % at slow, 0.020 % at fast
    * - Planted fault ``mobcore-wrong-drain``
      - caught by LVS
 
@@ -224,13 +224,12 @@ It drives VA and VB in two copies of the core at 1.25 V through 1 kOhm, with
 the other ramp node held, and compares the series capacitance at 100 kHz. In
 that run the extracted core gives 13.03 pF for CA and 13.02 pF for CB at tt.
 ``signoff sim signoff/mobcore.toml mobcore_caps --corner tt --schematic``
-gave 12.64 pF for both on the earlier 191 um cell, whose capacitor rows were
-the same.
+gives 12.64 pF for both.
 
 The whole-circuit benches of ``signoff/mocwakeclock.toml`` simulate every
 block from its schematic, mobcore included, so the trim is not yet judged on
-this extracted layout. The reference's DC benches (``refdc``, ``refmatch``)
-read device operating points by schematic name and run from
+this extracted layout in CI. The reference's DC benches (``refdc``,
+``refmatch``) read device operating points by schematic name and run from
 ``reference/reference.toml`` on the schematic as well.
 
 Port net capacitance
@@ -252,8 +251,8 @@ nets of the core.
      - 270
      - 239
    * - VC
-     - 1,480
-     - 1,298
+     - 515
+     - 451
    * - D1
      - 0.7
      - 0.3
@@ -261,53 +260,57 @@ nets of the core.
      - 3.4
      - 0.9
    * - DA
-     - 18.5
-     - 6.6
+     - 14.6
+     - 6.0
    * - DB
-     - 20.4
-     - 5.7
+     - 15.3
+     - 4.9
    * - TA5, TB5
-     - 111.8, 111.3
-     - 32.4, 32.9
+     - 84.7, 84.9
+     - 29.6, 28.7
    * - TA4, TB4
-     - 59.7, 60.5
-     - 16.6, 15.6
+     - 44.5, 45.1
+     - 15.3, 14.2
    * - TA3, TB3
-     - 45.1, 44.7
-     - 14.2, 13.9
+     - 37.9, 37.7
+     - 13.3, 13.5
    * - TA2, TB2
-     - 21.1, 20.8
-     - 7.8, 7.7
+     - 17.2, 17.0
+     - 7.2, 7.1
    * - TA1, TB1
-     - 5.9, 5.9
-     - 2.5, 2.4
+     - 4.3, 4.2
+     - 2.1, 2.2
    * - TA0, TB0
-     - 1.8, 1.8
-     - 1.1, 1.1
+     - 1.2, 1.2
+     - 0.8, 0.8
    * - DUMP
-     - 33.9
-     - 9.9
+     - 26.2
+     - 8.9
    * - VA, VB
-     - 414, 412
+     - 415, 412
      - 377, 374
 
 Most of the capacitance on the gate nets belongs to the generated devices,
 not to the wiring. Extracted alone in Magic with the kit's rules, one
-two-finger 1.6 um / 10 um unit carries 6.71 fF from gate to substrate and one
-10 um / 10 um finger 10.6 fF, so the devices alone give about 228 fF on VG and
-318 fF on VA and on VB.
+1 um / 10 um splitter finger carries 2.88 fF from gate to substrate, one
+two-finger 1.6 um / 10 um unit 6.71 fF and one 10 um / 10 um finger 10.6 fF.
+The devices alone therefore give about 427 fF on VC, 228 fF on VG and 318 fF
+on VA and on VB, and the wiring adds the rest.
 
 Part of that device figure is counted twice. The kit's Magic extraction rules
 (``libs.tech/magic/ihp-sg13g2-extract.tech``, the ``gatpoly`` lines near line
 200) give all poly, transistor gates included, 87.4 aF/um2 of area capacitance to
 the substrate, although the device model already holds the gate capacitance.
-This adds about 1,005 fF to VC (11,500 um2 of splitter and cascode gate),
-95 fF to VG and 262 fF to each of VA and VB. It is a limitation of the kit's
-extraction rules, and it is not corrected here. The ramp capacitors read
-13.03 pF extracted against 12.64 pF on the schematic (``mobcore_caps`` at tt
-above), 3.1 % more, of which the double count on VA and VB (about 0.26 pF) is
-about 2 points, so the extracted core will run a few percent slower at a
-given code than the schematic.
+This adds about 136 fF to VC, 95 fF to VG and 262 fF to each of VA and VB.
+It is a limitation of the kit's extraction rules, and it is not corrected
+here. The ramp capacitors read 13.03 pF extracted against 12.64 pF on the
+schematic (``mobcore_caps`` at tt above), 3.1 % more, of which the double
+count on VA and VB (about 0.26 pF) is about 2 points, so the extracted core
+runs a few percent slower at a given code than the schematic. On an earlier
+tree, with the same core and an earlier reference, the trim absorbed that: at
+tt the search landed on code 32 with 0.062 % error (``trim`` at tt,
+``signoff sim``, mobcore extracted), and the range stayed -22.68 % to
++21.34 % around it. This tree has not been run that way.
 
 Planted fault
 -------------

@@ -32,17 +32,17 @@ dict set unit XMC1 {D1 N1 VC 4 5 1}
 dict set unit XMCA {DA NA VC 4 5 3}
 dict set unit XMCB {DB NB VC 4 5 3}
 dict set unit DG {VSS VSS VSS 1.6 10 2}
-dict set unit DC {VSS VSS VSS 8 10 2}
+dict set unit DC {VSS VSS VSS 1 10 2}
 
 # Add splitter pieces of two fingers, one for bit 0
 foreach side {A B} {
-    foreach bit {5 4 3 2 1} { dict set unit $side$bit [list T$side$bit S$side VC 8 10 2] }
-    dict set unit ${side}0 [list T${side}0 S$side VC 8 10 1]
+    foreach bit {5 4 3 2 1} { dict set unit $side$bit [list T$side$bit S$side VC 1 10 2] }
+    dict set unit ${side}0 [list T${side}0 S$side VC 1 10 1]
 }
-dict set unit AF {DA SA VC 8 10 2}
-dict set unit BF {DB SB VC 8 10 2}
-dict set unit AD {DUMP SA VC 8 10 2}
-dict set unit BD {DUMP SB VC 8 10 2}
+dict set unit AF {DA SA VC 1 10 2}
+dict set unit BF {DB SB VC 1 10 2}
+dict set unit AD {DUMP SA VC 1 10 2}
+dict set unit BD {DUMP SB VC 1 10 2}
 
 # Lay out the rows from the bottom
 set rows {

@@ -53,10 +53,3 @@ change.
 
 The trim switches to DUMP for bits 5 and 4 had the same fault at fast and were
 widened in trimsw.
-
-At the crossing of ss devices with 85 C and VDDA 1.6 V the 8u switches were
-not enough. After the splitter units were widened (doc/failures/trim-carry-mismatch.rst)
-DUMP sat 15 mV lower there at code 0, and DB fell to 0.43 V against 0.84 V
-on DUMP, so the B cascode lost 109 mV of headroom (``refdc`` at
-``ss_1v4_hot``, crossings). With 8u it had already fallen 160 mV below DUMP on
-the earlier tree. XSAD and XSBD are now 32u/0.45u.

@@ -26,7 +26,7 @@ SEARCH_STEPS = 6
 
 # The ftemp search starts at the code nearest 100 kHz on the typical schematic
 # (trim at tt), so that a part near typical settles on one code only.
-START_CODE = 27
+START_CODE = 28
 QUARTER_STEP = 0.25
 
 # Trim step over f(32): 2 I1 split into 71 units, against 3 I1 + 36 units at code 32
