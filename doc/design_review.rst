@@ -15,9 +15,11 @@ commit 67ec724 on 2026-12-24, which ran ``signoff run -j 8`` on
 ``signoff/mocwakeclock.toml``, with every block of the whole circuit simulated
 from its schematic and the sequencer in Icarus co-simulation in the long
 command benches. The drawn core is judged alone in ``signoff/mobcore.toml``.
-Rows that quote ``refdc`` or ``refmatch`` cite a run of
-``reference/reference.toml`` on an earlier tree with the same reference cells,
-which CI does not run.
+A clean-clone ``.ci/run`` of commit 4891710, with the same circuits, printed
+the same figure for every row. Its wall and CPU times are not quoted, because
+other runs shared the machine. Rows that quote ``refdc`` or ``refmatch`` cite
+``make reference`` (``reference/reference.toml``, which CI does not run) at
+commit 4891710.
 
 Review of the plan
 ------------------
@@ -132,12 +134,12 @@ and its status in this tree.
      - M1's drain is P1's diode node, so it follows VDDA, and I_A moves -0.56% over 1.4 to 1.6 V at tt.
      - blocks supply_pushing
      - M1, MA and MB are cascoded, with gates on VC from a replica branch, so their drains sit near 0.36 V at every supply, corner and code.
-     - ``refdc`` (reference/reference.toml, earlier tree): I_A moves 0.056, 0.060 and 0.047 % over 1.4 to 1.6 V at tt, slow and fast. ``push`` from settled periods in the sign-off: 0.064, 0.049 and 0.056 % at tt, slow and fast. Fixed.
+     - ``refdc``: I_A moves 0.056, 0.060 and 0.047 % over 1.4 to 1.6 V at tt, slow and fast, and 0.031 % at ss, 85 C. ``push`` from settled periods in the sign-off: 0.064, 0.049 and 0.056 % at tt, slow and fast. Fixed.
    * - L2
      - The op-amp load and P1:P3 give 4.4 mV and 1.6 mV sigma of offset, so two sigma moves I_A by 21% and 13%.
      - blocks trimmed_tempco_mismatch
      - P1:P3 5.5u/10u, op-amp pair 20u/3u with a 5 x 4u/10u load, M1 and M3 as eight and six 3.2u/10u units, with the sums in the cell comments.
-     - ``refmatch`` over the ten fixed-seed samples at tt: I_A spread 3.985 % sigma/mean, drift 0.344 %, op-amp offset 0.746 mV sigma (0.29 mV from the load). Met by the draw and with little margin (doc/failures/reference-mismatch-spread.rst); ``ftemp`` over the ten samples in the sign-off: largest departure from the published curve 0.12 to 0.53 %. Met.
+     - ``refmatch`` over the ten fixed-seed samples at tt: I_A spread 3.985 % sigma/mean, drift 0.344 %, op-amp offset 0.746 mV sigma (0.29 mV from the load, on an earlier tree). Met by the draw and with little margin (doc/failures/reference-mismatch-spread.rst); ``ftemp`` over the ten samples in the sign-off: largest departure from the published curve 0.12 to 0.53 %. Met.
    * - L3
      - trim, push and ftemp measured periods of the start-up transient.
      - blocks four rows
@@ -172,7 +174,7 @@ and its status in this tree.
      - A cascode biased from DUMP leaves M1 an 87 mV window at ss, -20 C, 1.4 V and moves 180 mV with the code.
      - blocks supply_pushing at slow
      - Cascode gates from a replica branch fed by two I1, independent of DUMP. P1:P3 widened. The dump switches of the idle mirror are 8u so that DB keeps its headroom at code 0.
-     - ``refdc`` at 1.4 and 1.6 V, codes 0, 31, 32, 63: least VDS - VDsat 53.1, 55.2 and 48.8 mV at tt, slow and fast (doc/failures/reference-dump-steering.rst). Fixed.
+     - ``refdc`` at 1.4, 1.5 and 1.6 V, codes 0, 31, 32, 63: least VDS - VDsat 53.1, 55.2 and 48.8 mV at tt, slow and fast, and 46.5 mV at ss, 85 C (doc/failures/reference-dump-steering.rst). Fixed.
    * - L10
      - An op-amp sized for 0.3 mV sigma loads D3 and the mirror node and takes the phase margin to 15 to 30 degrees.
      - would break loop_stability
@@ -187,7 +189,7 @@ and its status in this tree.
      - The untrimmed spread over the mismatch samples was 11 % sigma of f(32), and sample 4 needed code 0 and still missed 100 kHz by 1.37 %.
      - blocks trimmed_tempco_mismatch and trim yield
      - The reference repair (L2, L10) for at most 4 % sigma of I_A.
-     - ``ftemp`` over the ten samples in the sign-off: the 27 C trim lands on codes 17 to 44 (row ``trim_code_mismatch``, 1 to 62), every sample within 0.094 to 0.293 % of 100 kHz (row ``trim_accuracy_mismatch``), and trimmed_tempco_mismatch reads at most 0.531 %. The samples' frequencies at code 32 are not printed. Fixed.
+     - ``ftemp`` over the ten samples in the sign-off: the 27 C trim lands on codes 17 to 44 (row ``trim_code_mismatch``, 1 to 62), every sample within 0.094 to 0.293 % of 100 kHz (row ``trim_accuracy_mismatch``), and trimmed_tempco_mismatch reads at most 0.531 %. Each sample's frequency at the search's start code (28) is printed as ``start_freq_khz``, not at code 32. The major carry over the samples is not met: ``refmatch`` gives -0.041 to 1.239 % against 0.3 to 1.0 % (row ``trim_carry_mismatch`` in ``reference/reference.toml``, pending, one attempt in doc/failures/trim-carry-mismatch.rst). Fixed but for the carry.
    * - L13
      - Each level shifter's VDDD-absent detector conducts at a low VDDD, so pd at ff, 85 C, VDDA 1.6 V, VDDD 1.08 V draws 24.6 nA from VDDA.
      - degrades the power-down figure

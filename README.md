@@ -21,7 +21,7 @@ The table below is written by `scripts/results_table.py` from the `report.json` 
 
 <!-- results table: written by scripts/results_table.py -->
 
-Clean-clone `.ci/run` of commit 67ec724 on 2026-12-24: 19 minutes on 8 cores, 136 CPU-minutes in all. Corners tt (1.5 V, 1.2 V, 27 C), slow (ss, 1.4 V, 1.08 V, -20 C), fast (ff, 1.6 V, 1.32 V, 85 C); mismatch rows over ten fixed-seed samples at tt.
+Clean-clone `.ci/run` of commit 4891710 on 2026-12-24: 27 minutes on 8 cores, 143 CPU-minutes in all. Corners tt (1.5 V, 1.2 V, 27 C), slow (ss, 1.4 V, 1.08 V, -20 C), fast (ff, 1.6 V, 1.32 V, 85 C); mismatch rows over ten fixed-seed samples at tt.
 
 | Configuration | Row | Limit | Result as signoff printed it | Netlist | Status |
 |---|---|---|---|---|---|
@@ -107,7 +107,7 @@ Both commands install the Python packages they need. `make ci` synthesises the s
 
 `make curve` refits the published typical f(T) curve in `data/ftemp_typical.json` from a fresh typical `ftemp` run. Run it after any change that moves the frequency, and commit the file. The row `curve_fresh` fails when the file no longer matches the circuit.
 
-`make reference` runs the reference at DC (`reference/reference.toml`: headroom, supply, I_A spread and drift, amplifier offset, the step of I_A across the major carry over the mismatch samples, and a planted circuit fault). It needs over an hour of CPU and is not part of CI. `make scan` runs all 64 trim codes at tt on settled periods, in sixteen co-simulated runs, four at a time unless `SCAN_JOBS` asks for another count, and writes `doc/trim-scan.rst`. `make crossings` runs the block benches and `osc` at the crossings of the supply, temperature, process and passive ranges and writes `doc/crossings.rst`. Neither is part of CI. `make layout` builds the GDS of the drawn core from `layout/mobcore.tcl`, and `make layout-png` its picture in `doc/`.
+`make reference` runs the reference at DC (`reference/reference.toml`: headroom, supply, I_A spread and drift, amplifier offset, the step of I_A across the major carry over the mismatch samples, and a planted circuit fault). It needs over an hour of CPU and is not part of CI. Its run at commit 4891710 (schematic, tt, slow, fast and ss at 85 C and 1.6 V) met the headroom (46.5 to 55.2 mV, at least 40), the supply (0.031 to 0.060 %, at most 0.2), the spread (3.985 % sigma/mean, at most 4), the drift (0.344 %, at most 0.45) and the offset (0.746 mV sigma, at most 1.0) rows, and missed `trim_carry_mismatch` (-0.041 to 1.239 % against 0.3 to 1.0 %), which stands in `signoff/pending`. `make scan` runs all 64 trim codes at tt on settled periods, in sixteen co-simulated runs, four at a time unless `SCAN_JOBS` asks for another count, and writes `doc/trim-scan.rst`. `make crossings` runs the block benches and `osc` at the crossings of the supply, temperature, process and passive ranges and writes `doc/crossings.rst`. Neither is part of CI. `make layout` builds the GDS of the drawn core from `layout/mobcore.tcl`, and `make layout-png` its picture in `doc/`.
 
 ## Layout of the tree
 
