@@ -184,7 +184,7 @@ def netlist_digest(out):
 
 def git_state():
     head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
-    changed = subprocess.run(["git", "status", "--porcelain", "--", "cells", "benches", "signoff", "python"],
+    changed = subprocess.run(["git", "status", "--porcelain", "--", "cells", "benches", "python", "rtl", "signoff"],
                              capture_output=True, text=True).stdout.split("\n")
     return head, sorted(line[3:] for line in changed if line.strip())
 

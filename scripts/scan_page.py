@@ -4,9 +4,10 @@
 import glob
 import os
 import re
-import subprocess
 import sys
 import textwrap
+
+from crossings_run import git_state
 
 GENERATOR = "scripts/scan_page.py"
 CONDITION = re.compile(r"^scan at corner (\S+), process (\S+), VDDA (\S+) V, VDDD (\S+) V, seed (\S+)$")
@@ -112,14 +113,12 @@ def side_by_side(result, runs):
     return f"Up to {jobs} of them ran side by side."
 
 
-def git_state():
+def commit_text():
     """Commit of the tree that the page is written in, and whether its sources were changed."""
-    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
-    if head.returncode != 0:
+    head, changed = git_state()
+    if not head:
         raise PageError("cannot read the commit: not a git checkout")
-    changed = subprocess.run(["git", "status", "--porcelain", "--", "cells", "benches", "python", "rtl", "signoff"],
-                             capture_output=True, text=True).stdout.strip()
-    return head.stdout.strip() + (" with local changes to its sources" if changed else "")
+    return head + (" with local changes to its sources" if changed else "")
 
 
 def page(result, log):
@@ -196,7 +195,7 @@ def main(argv):
     try:
         log = find_log(folder)
         result = read_log(log)
-        result["commit"] = git_state()
+        result["commit"] = commit_text()
         result["blocks"] = read_blocks(os.path.join(os.path.dirname(log), "cells.spice"))
         if ("mobcore" in result["blocks"][0]) != (result["netlist"] == "extracted by Magic"):
             raise PageError(f"{log}: the scan names mobcore {result['netlist']}, its netlist does not")

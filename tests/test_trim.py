@@ -518,6 +518,7 @@ def test_scan_is_reached_through_the_trim_bench(monkeypatch, capsys):
 
 def load_scan_page():
     path = Path(__file__).resolve().parents[1] / "scripts" / "scan_page.py"
+    sys.path.insert(0, str(path.parent))
     spec = importlib.util.spec_from_file_location("scan_page", path)
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
