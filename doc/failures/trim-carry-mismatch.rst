@@ -32,13 +32,17 @@ they gave:
 - The splitter gates put about 11,000 um2 of gate on VC. VG overshot 67 % at
   wake at tt (``refwake``), because the cascodes blocked M1 until VC arrived.
   A VC preset of 128 bias units and a replica fed with 8 I1 brought it back
-  to 4.0 %, 1.0 % and 8.1 % at tt, slow and fast, and the active power at tt
-  to 8.36 uW (was 7.27 uW).
+  to 4.0 %, 1.0 % and 8.1 % at tt, slow and fast (``refwake``, ``signoff
+  sim``, schematic), and the active power at tt rose to 8.36 uW from 7.27 uW
+  (``power``, ``signoff sim``, schematic, measured while the 8 I1 replica
+  still had 8 um fingers).
 - A preset of 256 units stopped a co-simulated scan run at tt, code 36, with
-  "Timestep too small" at 3.14 us, where PRESET switched the source onto VC.
-- With the 128-unit preset, ``osc`` at the crossing ff, 1.6 V, -20 C stopped
-  with "Timestep too small ... trouble with node vr" at 5.11 us, as D3 came
-  up to VR. The same deck on the 1 um splitter runs through.
+  "Timestep too small" at 3.14 us, where PRESET switched the source onto VC
+  (``make scan``, schematic).
+- With the 128-unit preset, ``osc`` at the crossing ff, 1.6 V, -20 C (``make
+  crossings``, schematic) stopped with "Timestep too small ... trouble with
+  node vr" at 5.11 us, as D3 came up to VR. The 1 um splitter passes that
+  crossing (``make crossings``, commit 3acc5b4).
 - DUMP sat 15 mV lower at ss, 85 C, 1.6 V, code 0, and the idle drain DB fell
   to 0.43 V (``refdc`` at that crossing), so the B cascode lost 109 mV of
   headroom. 32 um dump switches in rampsw mended that.
