@@ -87,7 +87,7 @@ Review of the plan
      - Two crossings a period make 0.8 mV of comparator noise into 28 ns of jitter.
      - stretch row
      - Comparator noise below 0.57 mV rms.
-     - ``jitter``, an estimate from .noise.
+     - ``jitter`` in the sign-off, schematic: 11.1 to 16.1 ns from the comparator's input noise alone. The ramp current's noise is not counted, and with it the period jitter passes 20 ns. Open (``period-jitter`` in signoff/pending).
 
 Second review
 -------------

@@ -38,6 +38,13 @@ FIGURES = {
     "osc": ["freq_khz", "duty_pct", "period_us", "period_spread_pct"],
 }
 
+# Benches whose figure is only part of what their row bounds
+SECTION_NOTES = {
+    "jitter": "These figures are the comparator's share alone. The ramp current's noise is not included, "
+              "and with it the period jitter fails the stretch row.",
+}
+SHARE_WORDS = {"period_jitter": "comparator share"}
+
 
 def load_rows():
     rows = {}
@@ -103,14 +110,17 @@ def reason(text):
 
 
 def verdict(row):
-    word = "met" if row["status"].startswith("met") else "**" + row["status"] + "**"
-    return word
+    if not row["status"].startswith("met"):
+        return "**" + row["status"] + "**"
+    return SHARE_WORDS.get(row["name"], "met")
 
 
 def bench_section(bench, runs, names, rows):
     lines = []
     title = f"{BLOCKS.get(bench, bench)} ({bench})"
     lines += [title, "~" * len(title), ""]
+    if bench in SECTION_NOTES:
+        lines += [SECTION_NOTES[bench], ""]
 
     # Name the runs
     netlists = {run["netlist"] or "netlist not reported" for run in runs.values()}

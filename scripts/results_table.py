@@ -23,6 +23,12 @@ CONFIGS = ["signoff/mocwakeclock.toml", "signoff/mobcore.toml", "signoff/shifter
 BEGIN = "<!-- results table: written by scripts/results_table.py -->"
 END = "<!-- end of results table -->"
 
+# Rows whose bench leaves out a known share of the figure, with the status they stand at
+KNOWN_STATUS = {
+    "period_jitter": "stretch row, failing: the estimate counts only the comparator's input noise, "
+                     "and the ramp current's own noise takes the period jitter past 20 ns",
+}
+
 
 def load_config(path):
     """Rows, benches, drawn cells and library cells of a configuration, its includes merged."""
@@ -83,10 +89,12 @@ def stretch_items(spec):
     return items
 
 
-def status_text(item, key, pending):
+def status_text(item, config, row_name, pending):
     if item is None:
         return "not in the report"
-    if key in pending:
+    if row_name in KNOWN_STATUS:
+        return KNOWN_STATUS[row_name]
+    if f"{config}:spec:{row_name}" in pending:
         return f"open, listed in signoff/pending ({item['status']})"
     if item["status"] == "pass":
         return "met"
@@ -115,12 +123,12 @@ def table(configs):
             text = item["text"] if item else ""
             lines.append(f"| {name} | {cell(row.get('about', row['name']))} (`{row['name']}`) | "
                          f"{cell(limit_text(row))} | {cell(text)} | "
-                         f"{netlist(row, benches, drawn, library)} | {status_text(item, name + ':spec:' + row['name'], pending)} |")
+                         f"{netlist(row, benches, drawn, library)} | {status_text(item, name, row['name'], pending)} |")
         known = {row["name"] for row in rows}
         for item in items.values():
             if item["name"] not in known:
                 lines.append(f"| {name} | `{item['name']}` | | {cell(item['text'])} | | "
-                             f"{status_text(item, name + ':spec:' + item['name'], pending)} |")
+                             f"{status_text(item, name, item['name'], pending)} |")
         lines.append(f"| {name} | verdict | | SIGNOFF {report['verdict']} | | |")
     return lines
 

@@ -33,7 +33,7 @@ Clean-clone `.ci/run` of commit 4891710 on 2026-12-24: 27 minutes on 8 cores, 14
 | mocwakeclock | active power, analog and logic supplies together (`active_power`) | at most 20 uW | 7.266367 uW (at most 20) at tt | schematic | met |
 | mocwakeclock | analog supply current in power-down (`powerdown_current`) | at most 50 nA | 2.68447 nA (at most 50) at fast | schematic | met |
 | mocwakeclock | logic supply current in power-down, reported (`powerdown_logic_leakage`) | reported nA | 273.889 nA (no limit) at fast | schematic | stretch row, measured on the schematic |
-| mocwakeclock | period jitter, an estimate from .noise (`period_jitter`) | at most 20 ns | 16.11 ns (at most 20) at fast; 3 values from 11.061 to 16.11 | schematic | stretch row, met on the schematic |
+| mocwakeclock | period jitter, an estimate from .noise (`period_jitter`) | at most 20 ns | 16.11 ns (at most 20) at fast; 3 values from 11.061 to 16.11 | schematic | stretch row, failing: the estimate counts only the comparator's input noise, and the ramp current's own noise takes the period jitter past 20 ns |
 | mocwakeclock | whole circuit, mid trim code: frequency reachable by trim (`function_typical`) | at least 83.3, at most 125 kHz | 102.6735 kHz (at least 83.3, at most 125) at tt | schematic | met |
 | mocwakeclock | whole circuit, mid trim code: output duty cycle after READY (`function`) | at least 45, at most 55 % | 49.92655 % (at least 45, at most 55) at slow; 3 values from 49.927 to 49.998 | schematic | met |
 | mocwakeclock | phase margin of the current reference loop (`loop_stability`) | at least 45 deg | 54.8111 deg (at least 45) at fast; 3 values from 54.811 to 61.75 | schematic | met |
@@ -84,12 +84,14 @@ Every block of the whole circuit is simulated from its schematic. `signoff` word
 | VDDD | supply | 1.08 to 1.32 V | logic supply |
 | VSS | ground | 0 V | common ground |
 | VR | input | 0.12 V | V_R from the chip reference |
-| VR1 | input | 1.35 V | precharge level V_r1 |
+| VR1 | input | 1.35 V | precharge level V_r1. It recharges a ramp capacitor of about 13 pF every half period |
 | VR2 | input | 1.15 V | comparator threshold V_r2 |
 | PD | input | VDDD | power-down, active high. It is the only reset, so you must hold it high while the supplies ramp |
 | TRIM[5:0] | input | VDDD | trim code, frequency rises with the code. It is followed in power-down, held from PD release, and taken again a few nanoseconds after the end of each ramp A |
 | CLK | output | VDDD | clock, held low until READY |
 | READY | output | VDDD | high from the end of the first full period after PD falls |
+
+Drive VR, VR1 and VR2 from sources of at most 10 kOhm each, as the testbenches do.
 
 ## Using the project
 
